@@ -1,0 +1,37 @@
+* common bench harness
+
+.param fc = 2.44e9
+
+* gate inductor value that resonates the core's input at fc
+.param lg = 19n
+
+* M1's distributed gate resistance, which the kit's cards leave out (rgatemod = 0).
+* 20 fingers of 4.5 um by 0.3 um contacted at both ends: 48 ohm/sq x 15 sq / 12 / 20.
+.param rgate = 3.0
+
+* off-core gate inductor with Q = 8 at fc, then M1's gate resistance
+.subckt gate_inductor a rfin
+Lg a loss {lg}
+Rloss loss gate {2*3.141592654*fc*lg/8}
+Rgate gate rfin {rgate}
+.ends
+
+* mixer pair gates, AC-coupled and biased at 0.6 V from their own supply
+.subckt mixer_load out
+Ccouple out gate 2p
+Rbias gate bias 100k
+Vbias bias 0 0.6
+XMa 0 gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMb 0 gate 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+.ends
+
+* supply source impedance
+.subckt supply_feed source vdd
+Rfeed source feed 1
+Lfeed feed vdd 1n
+.ends
+
+* logic input through a real driver impedance
+.subckt pin_driver source pin
+Rdrive source pin 1k
+.ends

@@ -1,0 +1,5 @@
+.subckt bias_ref VDD PB VSS
+* placeholder until the block is designed
+XR1 VDD PB VSS sky130_fd_pr__res_high_po w=0.69 l=50
+XR2 PB VSS VSS sky130_fd_pr__res_high_po w=0.69 l=200
+.ends

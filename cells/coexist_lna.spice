@@ -1,0 +1,19 @@
+.include lna_core.spice
+.include bias_ref.spice
+.include bias_mirror.spice
+.include rail_filter.spice
+.include detector.spice
+.include test_bus.spice
+.include test_decoder.spice
+
+.subckt coexist_lna VDD VSS RFIN OUT TEST1 TEST0 ATEST
+
+Xfilter VDD VDDF VSS rail_filter
+Xref VDD PB VSS bias_ref
+Xmirror VDD PB VBG VB2 VBD VSS bias_mirror
+Xcore RFIN VBG VB2 VDDF OUT REP VSS lna_core
+Xdetector OUT VBD DET VDD VSS detector
+Xbus REP DET ATEST EN_REP EN_REP_B EN_DET EN_DET_B VDD VSS test_bus
+Xdecoder TEST0 TEST1 EN_REP EN_REP_B EN_DET EN_DET_B VDD VSS test_decoder
+
+.ends

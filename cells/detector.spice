@@ -1,0 +1,4 @@
+.subckt detector IN VBD DET VDD VSS
+* placeholder until the block is designed
+XR1 DET VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50
+.ends
