@@ -1,0 +1,207 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from measure import compression, figures, rawfile, rf
+
+CASES = "tests/cases"
+LEVELS_DBM = [-40, -32, -28, -26, -24, -22, -19, -16]
+
+
+# reflection of a resistor
+
+def input_reflection(path):
+    plot = rawfile.last(path)
+    impedance = plot["v(port)"] / -plot["i(vsource)"]
+    return rf.reflection(impedance)
+
+
+def test_matched_resistor_reflects_nothing():
+    assert np.max(np.abs(input_reflection(f"{CASES}/resistor_50.raw"))) < 1e-9
+
+
+def test_double_resistor_reflects_a_third():
+    gamma = input_reflection(f"{CASES}/resistor_100.raw")
+    assert np.allclose(gamma, 1 / 3, atol=1e-9)
+    assert np.allclose(20 * np.log10(np.abs(gamma)), -9.542, atol=1e-3)
+
+
+def test_reflection_sign_follows_the_load():
+    assert rf.reflection(25.0) == pytest.approx(-1 / 3)
+    assert rf.reflection(100.0) == pytest.approx(1 / 3)
+
+
+# fundamental and compression
+
+def test_fundamental_of_a_recorded_sine():
+    plot = rawfile.last(f"{CASES}/sine_tran.raw")
+    assert compression.fundamental(plot["time"], plot["v(out)"], 2.44e9, 10) == pytest.approx(0.010, rel=2e-3)
+
+
+def test_fundamental_ignores_a_harmonic():
+    time = np.linspace(0, 10 / 2.44e9, 2001)
+    signal = 0.2 * np.sin(2 * np.pi * 2.44e9 * time) + 0.05 * np.cos(2 * np.pi * 4.88e9 * time) + 0.3
+    assert compression.fundamental(time, signal, 2.44e9, 10) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_fundamental_needs_enough_periods():
+    time = np.linspace(0, 2 / 2.44e9, 200)
+    with pytest.raises(compression.CompressionError):
+        compression.fundamental(time, np.sin(2 * np.pi * 2.44e9 * time), 2.44e9, 10)
+
+
+def test_emf_of_minus_40_dbm():
+    assert compression.available_dbm_to_emf(-40) == pytest.approx(2 * np.sqrt(2 * 50 * 1e-7))
+
+
+def cubic_outputs(gain, cubic, levels_dbm=LEVELS_DBM):
+    """Fundamental of y = gain x - cubic x^3 driven by the available voltage of each level."""
+    peaks = compression.available_dbm_to_emf(levels_dbm) / 2
+    time = np.linspace(0, 20 / 2.44e9, 20 * 64 + 1)
+    outputs = []
+    for peak in peaks:
+        x = peak * np.sin(2 * np.pi * 2.44e9 * time)
+        outputs.append(compression.fundamental(time, gain * x - cubic * x ** 3, 2.44e9, 10))
+    return np.array(outputs)
+
+
+def known_p1db_dbm(gain, cubic, reference_dbm=-40):
+    """1 dB below the gain at the reference level: gain ratio 1 - k P with k = 3 cubic R / (2 gain) per watt."""
+    k = 3 * cubic * 50 / (2 * gain)
+    reference = 1 - k * 1e-3 * 10 ** (reference_dbm / 10)
+    watts = (1 - 10 ** (-1 / 20) * reference) / k
+    return 10 * np.log10(watts / 1e-3)
+
+
+def test_known_cubic_compression():
+    gain, cubic = 10.0, 3650.0
+    assert known_p1db_dbm(gain, cubic) == pytest.approx(-23.91, abs=0.01)
+    assert compression.input_p1db(LEVELS_DBM, cubic_outputs(gain, cubic)) == pytest.approx(known_p1db_dbm(gain, cubic), abs=0.02)
+
+
+def test_compression_moves_with_the_cubic_term():
+    gain, cubic = 10.0, 3650.0
+    # four times the cubic term nearly halves the input amplitude at compression
+    lower = compression.input_p1db(LEVELS_DBM, cubic_outputs(gain, 4 * cubic))
+    assert lower == pytest.approx(known_p1db_dbm(gain, 4 * cubic), abs=0.06)
+    assert known_p1db_dbm(gain, cubic) - lower == pytest.approx(5.74, abs=0.1)
+
+
+def test_expansion_then_no_compression_gives_none():
+    assert compression.input_p1db(LEVELS_DBM, cubic_outputs(10.0, -1.0)) is None
+
+
+def test_compression_rejects_a_missing_output():
+    outputs = cubic_outputs(10.0, 1.0)
+    outputs[3] = np.nan
+    with pytest.raises(compression.CompressionError):
+        compression.input_p1db(LEVELS_DBM, outputs)
+
+
+def test_compression_rejects_falling_levels():
+    with pytest.raises(compression.CompressionError):
+        compression.input_p1db(LEVELS_DBM[::-1], cubic_outputs(10.0, 1.0))
+
+
+# two-port orientation and stability
+
+def amplifier(s21=8.0, s12=0.02, s11=0.2, s22=0.3):
+    frequency = np.array([2.40e9, 2.44e9, 2.48e9])
+    ones = np.ones(3)
+    return rf.network(frequency, s11 * ones, s21 * ones, s12 * ones, s22 * ones)
+
+
+def test_forward_amplifier_passes():
+    rf.check_forward(amplifier())
+
+
+def test_swapped_ports_are_caught():
+    with pytest.raises(rf.OrientationError):
+        rf.check_forward(amplifier(s21=0.02, s12=8.0))
+
+
+def test_unilateral_matched_amplifier_is_stable():
+    assert rf.mu(amplifier(s12=0.0, s11=0.1, s22=0.1)) == pytest.approx(np.full(3, (1 - 0.01) / (0.1 - 0.01 * 0.1)))
+
+
+def test_mu_below_one_for_an_oscillating_two_port():
+    assert np.all(rf.mu(amplifier(s21=5.0, s12=0.5, s11=0.9, s22=0.9)) < 1)
+
+
+# raw files that must fail
+
+def test_truncated_raw_file_fails(tmp_path):
+    data = open(f"{CASES}/sine_tran.raw", "rb").read()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) - 100])
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(cut)
+
+
+def test_truncated_ascii_raw_file_fails(tmp_path):
+    text = open(f"{CASES}/resistor_50.raw").read()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[: len(text) * 2 // 3])
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(cut)
+
+
+def test_garbled_header_fails(tmp_path):
+    text = open(f"{CASES}/resistor_50.raw").read().replace("No. Points: 5", "No. Points: five")
+    bad = tmp_path / "bad.raw"
+    bad.write_text(text)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(bad)
+
+
+def test_garbled_value_fails(tmp_path):
+    text = open(f"{CASES}/resistor_50.raw").read().replace("-2.000000000000000e-02,", "-2.0000x0000000000e-02,", 1)
+    bad = tmp_path / "bad.raw"
+    bad.write_text(text)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(bad)
+
+
+def test_empty_raw_file_fails(tmp_path):
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(empty)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        rawfile.read(tmp_path / "absent.raw")
+
+
+def test_two_plots_in_one_file(tmp_path):
+    both = tmp_path / "both.raw"
+    shutil.copy(f"{CASES}/resistor_50.raw", both)
+    with open(both, "a") as handle:
+        handle.write(open(f"{CASES}/resistor_100.raw").read())
+    plots = rawfile.read(both)
+    assert len(plots) == 2
+    assert plots[1]["v(port)"][0] == pytest.approx(2 / 3 * 2)
+
+
+# picking a worst
+
+@pytest.mark.parametrize("values", [[3.0, 7.0], [7.0, 3.0]])
+def test_worst_minimum_in_both_orders(values):
+    assert figures.worst(values, "min") == 3.0
+
+
+@pytest.mark.parametrize("values", [[-9.5, -8.1], [-8.1, -9.5]])
+def test_worst_maximum_in_both_orders(values):
+    assert figures.worst(values, "max") == -8.1
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        figures.worst([], "min")
+
+
+def test_worst_with_a_missing_value_fails():
+    with pytest.raises(ValueError):
+        figures.worst([1.0, float("nan")], "max")
