@@ -4,23 +4,31 @@ ac bench: gain and input match over the band
 
 Vsupply source 0 {vdd}
 Xfeed source vdd supply_feed
-Vtest1 test1 0 0
-Vtest0 test0 0 0
 Xdut vdd 0 rfin out test1 test0 atest coexist_lna
-Rtester atest 0 1meg
 
+* test bus off
+Vtest1 drive1 0 0
+Vtest0 drive0 0 0
+Xdrive1 drive1 test1 pin_driver
+Xdrive0 drive0 test0 pin_driver
+Vtester tester 0 0.9
+Rtester atest tester 1meg
+
+* 2 V of EMF is 1 V available, so v(out) reads as gain
 Vrf emf 0 dc 0 ac 2
 Rsource emf a 50
 Xlg a rfin gate_inductor
 Xmixer out mixer_load
 
-.ac lin 21 2.4e9 2.4835e9
+.ac lin 35 2.4e9 2.4835e9
+
 .control
 run
 let gain = db(v(out))
 let zin = v(a)/(-i(vrf))
-let s11 = db(abs((zin-50)/(zin+50)))
+let s11 = db((zin-50)/(zin+50))
 meas ac gain_min_db min gain
 meas ac s11_max_db max s11
 .endc
+
 .end

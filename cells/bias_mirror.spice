@@ -1,9 +1,40 @@
 .subckt bias_mirror VDD PB VBG VB2 VBD VSS
-* placeholder until the block is designed: dividers near the planned levels
-XR1 VDD VBG VSS sky130_fd_pr__res_high_po w=0.69 l=50
-XR2 VBG VSS VSS sky130_fd_pr__res_high_po w=0.69 l=39
-XR3 VDD VB2 VSS sky130_fd_pr__res_high_po w=0.69 l=40
-XR4 VB2 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50
-XR5 VDD VBD VSS sky130_fd_pr__res_high_po w=0.69 l=60
-XR6 VBD VSS VSS sky130_fd_pr__res_high_po w=0.69 l=20
+
+* diode replica of one M1 finger
+XMPR1 REPLICA_GATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPR2 REPLICA_GATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPR3 REPLICA_GATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPR4 REPLICA_GATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPR5 REPLICA_GATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPR6 REPLICA_GATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCR REPLICA_GATE VB2 REPLICA_DRAIN VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMDR REPLICA_DRAIN REPLICA_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* cascode bias
+* MDC runs at the current density of an M2 finger and RC drops the intended M1
+* drain voltage, so VB2 less one M2 gate-source voltage lands near 0.4 V.
+XMPC1 CASCODE_DIODE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPC2 CASCODE_DIODE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPC3 CASCODE_DIODE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMDC CASCODE_DIODE CASCODE_DIODE CASCODE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
+XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=38
+
+* cascode start-up boost
+* While VB2 is still low the replica pulls REPLICA_GATE up, and MBOOST then charges
+* the VB2 line from VDD. It is cut off in operation (VB2 sits 0.4 V above VBG).
+XMBOOST VDD REPLICA_GATE VB2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* detector bias
+XMPD VBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMDD VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* supply filters
+XCRG REPLICA_GATE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRFG REPLICA_GATE VBG VSS sky130_fd_pr__res_high_po w=0.69 l=5.6
+XCVBG VBG VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCCD CASCODE_DIODE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRFC CASCODE_DIODE VB2 VSS sky130_fd_pr__res_high_po w=0.69 l=38.6
+XCVB2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCVBD VBD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 .ends

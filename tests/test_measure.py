@@ -5,7 +5,6 @@ import pytest
 
 from measure import compression, figures, rawfile, rf
 
-CASES = "tests/cases"
 LEVELS_DBM = [-40, -32, -28, -26, -24, -22, -19, -16]
 
 
@@ -17,12 +16,12 @@ def input_reflection(path):
     return rf.reflection(impedance)
 
 
-def test_matched_resistor_reflects_nothing():
-    assert np.max(np.abs(input_reflection(f"{CASES}/resistor_50.raw"))) < 1e-9
+def test_matched_resistor_reflects_nothing(records):
+    assert np.max(np.abs(input_reflection(records / "resistor_50.raw"))) < 1e-9
 
 
-def test_double_resistor_reflects_a_third():
-    gamma = input_reflection(f"{CASES}/resistor_100.raw")
+def test_double_resistor_reflects_a_third(records):
+    gamma = input_reflection(records / "resistor_100.raw")
     assert np.allclose(gamma, 1 / 3, atol=1e-9)
     assert np.allclose(20 * np.log10(np.abs(gamma)), -9.542, atol=1e-3)
 
@@ -34,8 +33,8 @@ def test_reflection_sign_follows_the_load():
 
 # fundamental and compression
 
-def test_fundamental_of_a_recorded_sine():
-    plot = rawfile.last(f"{CASES}/sine_tran.raw")
+def test_fundamental_of_a_recorded_sine(records):
+    plot = rawfile.last(records / "sine_tran.raw")
     assert compression.fundamental(plot["time"], plot["v(out)"], 2.44e9, 10) == pytest.approx(0.010, rel=2e-3)
 
 
@@ -131,32 +130,32 @@ def test_mu_below_one_for_an_oscillating_two_port():
 
 # raw files that must fail
 
-def test_truncated_raw_file_fails(tmp_path):
-    data = open(f"{CASES}/sine_tran.raw", "rb").read()
+def test_truncated_raw_file_fails(records, tmp_path):
+    data = open(records / "sine_tran.raw", "rb").read()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(data[: len(data) - 100])
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(cut)
 
 
-def test_truncated_ascii_raw_file_fails(tmp_path):
-    text = open(f"{CASES}/resistor_50.raw").read()
+def test_truncated_ascii_raw_file_fails(records, tmp_path):
+    text = open(records / "resistor_50.raw").read()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[: len(text) * 2 // 3])
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(cut)
 
 
-def test_garbled_header_fails(tmp_path):
-    text = open(f"{CASES}/resistor_50.raw").read().replace("No. Points: 5", "No. Points: five")
+def test_garbled_header_fails(records, tmp_path):
+    text = open(records / "resistor_50.raw").read().replace("No. Points: 5", "No. Points: five")
     bad = tmp_path / "bad.raw"
     bad.write_text(text)
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(bad)
 
 
-def test_garbled_value_fails(tmp_path):
-    text = open(f"{CASES}/resistor_50.raw").read().replace("-2.000000000000000e-02,", "-2.0000x0000000000e-02,", 1)
+def test_garbled_value_fails(records, tmp_path):
+    text = open(records / "resistor_50.raw").read().replace("-2.000000000000000e-02,", "-2.0000x0000000000e-02,", 1)
     bad = tmp_path / "bad.raw"
     bad.write_text(text)
     with pytest.raises(rawfile.RawFileError):
@@ -175,11 +174,11 @@ def test_missing_raw_file_fails(tmp_path):
         rawfile.read(tmp_path / "absent.raw")
 
 
-def test_two_plots_in_one_file(tmp_path):
+def test_two_plots_in_one_file(records, tmp_path):
     both = tmp_path / "both.raw"
-    shutil.copy(f"{CASES}/resistor_50.raw", both)
+    shutil.copy(records / "resistor_50.raw", both)
     with open(both, "a") as handle:
-        handle.write(open(f"{CASES}/resistor_100.raw").read())
+        handle.write(open(records / "resistor_100.raw").read())
     plots = rawfile.read(both)
     assert len(plots) == 2
     assert plots[1]["v(port)"][0] == pytest.approx(2 / 3 * 2)

@@ -1,0 +1,36 @@
+power bench: supply power with the test bus off
+.include ../cells/coexist_lna.spice
+.include harness.sp
+
+* supply ramp, 0 to 1 us
+Vsupply source 0 pwl(0 0 1u {vdd})
+Xfeed source vdd supply_feed
+Xdut vdd 0 rfin out test1 test0 atest coexist_lna
+
+* test bus off
+Vtest1 drive1 0 0
+Vtest0 drive0 0 0
+Xdrive1 drive1 test1 pin_driver
+Xdrive0 drive0 test0 pin_driver
+Vtester tester 0 0.9
+Rtester atest tester 1meg
+
+* quiet 50 ohm source
+Rsource 0 a 50
+Xlg a rfin gate_inductor
+Xmixer out mixer_load
+
+* The supply is ramped rather than started from an operating point, so the
+* reference comes up through its start-up leg as it does at power-on.
+.tran 5n 10u 0 5n
+
+.control
+save v(source) i(vsupply)
+run
+let power = -v(source) * i(vsupply)
+let total_w = 0
+meas tran total_w avg power from=8u to=10u
+let total_mw = total_w * 1e3
+echo "total_mw = $&total_mw"
+.endc
+.end

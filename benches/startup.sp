@@ -1,0 +1,75 @@
+startup bench: power-up and restart from a forced zero-current state
+.include ../cells/coexist_lna.spice
+.include harness.sp
+
+* supply ramp, 0 to 1 us
+Vsupply source 0 pwl(0 0 1u {vdd})
+Xfeed source vdd supply_feed
+Xdut vdd 0 rfin out test1 test0 atest coexist_lna
+
+* test bus off
+Vtest1 drive1 0 0
+Vtest0 drive0 0 0
+Xdrive1 drive1 test1 pin_driver
+Xdrive0 drive0 test0 pin_driver
+Vtester tester 0 0.9
+Rtester atest tester 1meg
+
+* quiet 50 ohm source
+Rsource 0 a 50
+Xlg a rfin gate_inductor
+Xmixer out mixer_load
+
+* forced zero-current state
+* PB is pulled to VDD through 100 ohm from 12 us to 15 us, which turns off every
+* PMOS of the reference and the mirror, and is then released.
+Vhold hold 0 pwl(0 0 12u 0 12.01u 1 15u 1 15.01u 0)
+Shold vdd xdut.pb hold 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+
+.tran 5n 26u 0 5n
+
+.control
+save v(xdut.vddf) v(out) v(xdut.xref.kick_source) v(xdut.xref.ref_source)
+run
+
+* M1's current as the drop across Rload
+let drop = v(xdut.vddf) - v(out)
+
+* start-up leg's share of the reference current (RK is a copy of RS)
+let share = v(xdut.xref.kick_source) / v(xdut.xref.ref_source)
+
+* settled current of a normal power-up
+* The settled drop is the mean over the last microsecond of an 11 us power-up, and it
+* must exceed 0.1 V, which a dead reference (leakage only) can't reach.
+let settled = 0
+meas tran settled avg drop from=11u to=12u
+
+* state at the end of each phase
+let ramp_drop = 0
+let zero_drop = 0
+let ramp_share = 1
+let zero_share = 1
+meas tran ramp_drop find drop at=12u
+meas tran zero_drop find drop at=26u
+meas tran ramp_share find share at=12u
+meas tran zero_share find share at=26u
+
+* last exit from the 5 % band, or 99 us for a phase that fails its end check
+let ramp_us = 99
+let zero_us = 99
+if settled gt 0.1
+  let outside = abs(drop / settled - 1) gt 0.05
+  let ramp_last = vecmax(outside * (time ge 1u) * (time le 12u) * time)
+  let zero_last = vecmax(outside * (time ge 15u) * (time le 26u) * time)
+  if (abs(ramp_drop / settled - 1) le 0.05) and (abs(ramp_share) le 0.01)
+    let ramp_us = (ramp_last - 1u) * (ramp_last gt 1u) * 1e6
+  end
+  if (abs(zero_drop / settled - 1) le 0.05) and (abs(zero_share) le 0.01)
+    let zero_us = (zero_last - 15u) * (zero_last gt 15u) * 1e6
+  end
+end
+echo "ramp_us = $&ramp_us"
+echo "zero_us = $&zero_us"
+.endc
+.end

@@ -1,3 +1,3 @@
 # Test cases
 
-The raw files here are generated. ngspice wrote them from the decks beside them, with `ngspice -b resistor_match.sp` (resistor_50.raw and resistor_100.raw, ASCII) and `ngspice -b sine_tran.sp` (sine_tran.raw, binary), run in this folder. `make cases` writes them again.
+The decks here are inputs of the measurement tests. The tests run each deck through ngspice in a temporary folder and read the raw files that it writes (resistor_50.raw and resistor_100.raw in ASCII, sine_tran.raw in binary), so no raw file is kept in the project.
