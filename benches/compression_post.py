@@ -25,7 +25,7 @@ def main():
             sys.exit(f"level {index}: source EMF {got:.4g} V, expected {want:.4g} V")
 
     for level, peak in zip(LEVELS_DBM, output_peak):
-        print(f"out_peak_mv_at_{abs(level)}dbm = {1e3 * peak:.4f}")
+        print(f"out_peak_mv_minus_{abs(level)}_dbm = {1e3 * peak:.4f}")
     p1db = compression.input_p1db(LEVELS_DBM, output_peak)
     if p1db is None:
         print(f"note: gain is within 1 dB of its small-signal value up to {LEVELS_DBM[-1]} dBm, so that level is printed")

@@ -3,7 +3,7 @@
 .param fc = 2.44e9
 
 * gate inductor value that resonates the core's input at fc
-.param lg = 22n
+.param lg = 20.5n
 
 * M1's distributed gate resistance, which the kit's cards leave out (rgatemod = 0).
 * 20 fingers of 4.5 um by 0.3 um contacted at both ends: 48 ohm/sq x 15 sq / 12 / 20.

@@ -26,7 +26,9 @@ Rsource emf a 50
 Xlg a rfin gate_inductor
 Xmixer out mixer_load
 
-* 13.7 points a period; the tone and the output share each time point
+* 13.7 points a period, so the transient reads about 0.1 dB under the AC gain;
+* the default reltol keeps the step at that bound and the run inside its CPU budget
+.options reltol=1e-3
 .tran 30p 1.8u 0 30p
 
 .control

@@ -70,6 +70,7 @@ def main():
     failures = code_checks(plot, vdd)
     for failure in failures:
         print(f"check failed: {failure}")
+    print(f"check_failures = {len(failures)}")
     if failures:
         sys.exit(1)
     print(f"gain_db = {figures.worst(gains, 'min'):.3f}")

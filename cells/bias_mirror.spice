@@ -37,4 +37,9 @@ XRFC CASCODE_DIODE VB2 VSS sky130_fd_pr__res_high_po w=0.69 l=38.6
 XCVB2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCVBD VBD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* estimated wire loads
+CWIRE_VBG VBG VSS 3f
+CWIRE_VB2 VB2 VSS 3f
+CWIRE_VBD VBD VSS 2f
+
 .ends

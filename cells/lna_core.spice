@@ -1,9 +1,10 @@
 .subckt lna_core RFIN VBG VB2 VDDF OUT REP VSS
 
 * input coupling and gate bias
+* Rgb near 30 kohm keeps Rgb x Cdc near 0.1 us for start-up, and adds about 4 ohm at RFIN.
 XCdc_1 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCdc_2 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRgb VBG GATE VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRgb VBG GATE VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * M1, 20 fingers of 4.5/0.3
 * The width is set by the 200 fF wanted at RFIN and the length by the spread between the
@@ -65,5 +66,11 @@ XM2R_2 REP VB2 DRAIN1R VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as
 XCb2_1 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCb2_2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCb2_3 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* estimated wire loads
+CWIRE_RFIN RFIN VSS 8f
+CWIRE_GATE GATE VSS 5f
+CWIRE_DRAIN1 DRAIN1 VSS 4f
+CWIRE_OUT OUT VSS 8f
 
 .ends

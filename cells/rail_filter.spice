@@ -74,4 +74,7 @@ XC_68 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_69 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_70 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* estimated wire loads
+CWIRE_VDDF VDDF VSS 5f
+
 .ends

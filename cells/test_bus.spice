@@ -11,4 +11,8 @@ XREP_P ATEST EN_REP_B REP VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.
 XDET_N ATEST EN_DET DET VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 XDET_P ATEST EN_DET_B DET VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
+* estimated wire loads
+CWIRE_ATEST ATEST VSS 5f
+CWIRE_REP REP VSS 3f
+
 .ends

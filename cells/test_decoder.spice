@@ -22,4 +22,10 @@ XDET_NB DET_STACK TEST0_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=
 XDET_OUT_P EN_DET EN_DET_B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XDET_OUT_N EN_DET EN_DET_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* estimated wire loads
+CWIRE_EN_REP EN_REP VSS 2f
+CWIRE_EN_REP_B EN_REP_B VSS 2f
+CWIRE_EN_DET EN_DET VSS 2f
+CWIRE_EN_DET_B EN_DET_B VSS 2f
+
 .ends
