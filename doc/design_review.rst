@@ -93,3 +93,8 @@ Cases from the second reading
      - serious
      - The system bench checks that ATEST follows DET in code 10, takes the replica's current in code 01 and is isolated in codes 00 and 11, and it prints no gain_db when a check fails.
      - The function and function_tt rows, and the system_checks row of the project's own configuration.
+
+Mismatch
+--------
+
+Finding R5 asks for one 20-sample run of the testbus bench at ss_cold on the schematic, outside CI. It was run as ``signoff sim signoff/lna.toml testbus --corner ss_cold --samples 20`` on the cells of the commit that carries this section, with the sign-off command's fixed seeds. On the schematic, the replica's error against M1's current per finger ran from -7.75 % to +9.86 % over the 20 samples, with a sigma of 4.9 %. The worst sample (number 13) is +9.86 %, inside the plan's budget of 10 % for the worst of 20 samples at -40 C and the specification's 15 % limit, with 0.14 % of margin against the budget. The nominal error at ss_cold was -0.65 %. The CI run holds the same 20-sample check at tt only, as the atest_mismatch row.
