@@ -40,7 +40,30 @@ Every block is a hand-written SPICE subcircuit on the sky130A PDK, simulated wit
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic figures from `signoff run signoff/lna.toml` as run by .ci/run on a clean clone of commit b0e9165. No layout exists yet, so none is extracted. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the specification's limits.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|---|
+| gain, least over 2.4 to 2.4835 GHz | at least 12 | 21.46 | 21.12 | 20.97 | 22.00 | dB |
+| S11, greatest over the band | at most -8 | -17.47 | -14.45 | -18.98 | -18.86 | dB |
+| NF at 2.44 GHz | at most 6 | 3.98 | 4.69 | 3.43 | 3.17 | dB |
+| input P1dB at 2.44 GHz | at least -28 | -19.34 | -19.40 | -18.62 | -18.57 | dBm |
+| supply rejection, least over 100 MHz to 2.5 GHz | at least 15 | 25.9 | 28.6 | 27.7 | 23.1 | dB |
+| ATEST current error, untrimmed | within 15 | -0.74 | -0.32 | -0.65 | -1.20 | % |
+| ATEST current error, 20 mismatch samples | within 15 | -6.24 to +7.28 | | | | % |
+| total power, bus off | at most 3.2 | 1.71 | | | | mW |
+| gain step, bus off to replica (stretch) | within 0.2 | -0.00001 | -0.00004 | -0.00003 | -0.00007 | dB |
+| detector gain estimate error (stretch) | within 1 | -0.09 | -0.11 | -0.14 | -0.11 | dB |
+| whole-circuit gain, every TEST code run | at least 12 | 21.44 | 21.12 | 20.60 | 21.98 | dB |
+| start-up from the supply ramp | at most 2 | 0.81 | 1.15 | 1.44 | 0.53 | us |
+| start-up from zero current | at most 2 | 0.83 | 1.07 | 1.00 | 0.53 | us |
+| stability factor mu, least from 10 MHz to 20 GHz | at least 1 | 1.33 | 1.26 | 1.29 | 1.39 | |
+
+The run ended SIGNOFF OPEN, with 16 of 20 rows met. The four rows not met have no bench yet: the Verilog-A model's gain agreement, and the test decoder's logic bench, routed DRC and slack. They stand in signoff/pending with every other part not built yet (the three layouts, the extracted-core configuration, the model, the decoder RTL, three of the four planted faults, the crossings run and the datasheet). The planted fault that opens the start-up leg was caught by the startup_zero row.
+
+The project's own rows, in the same run, hold the noise bench's 50 ohm pad at 3.01 dB at every corner, M1's current within 1 % with the stability ports in place, and the whole-circuit bench's checks of every TEST code at zero failures.
+
+A 20-sample testbus run at ss_cold, outside CI, gave a worst replica error of +9.86 % (schematic, `signoff sim signoff/lna.toml testbus --corner ss_cold --samples 20`).
 
 ## Use
 
