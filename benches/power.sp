@@ -8,12 +8,7 @@ Xfeed source vdd supply_feed
 Xdut vdd 0 rfin out test1 test0 atest coexist_lna
 
 * test bus off
-Vtest1 drive1 0 0
-Vtest0 drive0 0 0
-Xdrive1 drive1 test1 pin_driver
-Xdrive0 drive0 test0 pin_driver
-Vtester tester 0 0.9
-Rtester atest tester 1meg
+Xidle test1 test0 atest bus_off
 
 * quiet 50 ohm source
 Rsource 0 a 50
