@@ -40,7 +40,7 @@ Every block is a hand-written SPICE subcircuit on the sky130A PDK, simulated wit
 
 ## Results
 
-All figures below are schematic figures from `signoff run signoff/lna.toml` as run by .ci/run on a clean clone of commit b0e9165. No layout exists yet, so none is extracted. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the specification's limits.
+All figures below are schematic figures from `signoff run signoff/lna.toml` as run by .ci/run on a clean clone of commit 9ddebb7. No layout exists yet, so none is extracted. Corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), with the resistor and capacitor corners of the specification's limits.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|---|
