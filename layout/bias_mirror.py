@@ -1,0 +1,2 @@
+def draw(drawing):
+    raise NotImplementedError("bias_mirror is not drawn yet")

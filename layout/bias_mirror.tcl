@@ -1,0 +1,1 @@
+# devices of bias_mirror

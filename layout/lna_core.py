@@ -1,0 +1,2 @@
+def draw(drawing):
+    raise NotImplementedError("lna_core is not drawn yet")

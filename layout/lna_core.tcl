@@ -1,0 +1,1 @@
+# devices of lna_core

@@ -1,0 +1,2 @@
+def draw(drawing):
+    raise NotImplementedError("rail_filter is not drawn yet")
