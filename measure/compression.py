@@ -28,29 +28,33 @@ def fundamental(time, signal, frequency, periods):
     return 2 * abs(np.mean(values * phase))
 
 
-def input_p1db(input_dbm, output_peak, reference_levels=1):
-    """Input power at which gain falls 1 dB below its small-signal value, taken at the lowest levels."""
+def input_p1db(input_dbm, output_peak):
+    """Input power at which gain falls 1 dB below its small-signal value.
+
+    The small-signal gain is the gain extrapolated to zero input from the two lowest levels, because the
+    lowest level itself is already a little compressed. For a cubic the gain ratio is 1 - k P, so both the
+    extrapolation and the interpolation of k between the bracketing levels are exact there.
+    """
     input_dbm = np.asarray(input_dbm, dtype=float)
     output_peak = np.asarray(output_peak, dtype=float)
-    if input_dbm.shape != output_peak.shape or input_dbm.size < reference_levels + 2:
-        raise CompressionError("levels and outputs differ in count, or there are too few levels")
+    if input_dbm.shape != output_peak.shape or input_dbm.size < 3:
+        raise CompressionError("levels and outputs differ in count, or there are fewer than three levels")
     if np.any(np.diff(input_dbm) <= 0):
         raise CompressionError("input levels must rise")
     if np.any(~np.isfinite(output_peak)) or np.any(output_peak <= 0):
         raise CompressionError("an output amplitude is missing or not positive")
-    gain = 20 * np.log10(output_peak) - input_dbm
-    small_signal = np.mean(gain[:reference_levels])
-    drop = small_signal - gain
+    power = 10 ** (input_dbm / 10)
+    gain = output_peak / np.sqrt(power)
+    small_signal = (gain[0] * power[1] - gain[1] * power[0]) / (power[1] - power[0])
+    drop = 20 * np.log10(small_signal / gain)
     beyond = np.nonzero(drop >= 1)[0]
     if beyond.size == 0:
         return None
     index = beyond[0]
-    if index < reference_levels:
-        raise CompressionError("gain is already compressed at the reference levels")
-    # gain / small-signal gain = 1 - k P for a cubic, so k is interpolated between the bracketing levels
+    if index < 2:
+        raise CompressionError("gain is already 1 dB down at the levels that set the small-signal gain")
     target = 1 - 10 ** (-1 / 20)
-    power = 10 ** (input_dbm[index - 1:index + 1] / 10)
-    k = (1 - 10 ** (-drop[index - 1:index + 1] / 20)) / power
+    k = (1 - gain[index - 1:index + 1] / small_signal) / power[index - 1:index + 1]
 
     def excess(level_dbm):
         share = (level_dbm - input_dbm[index - 1]) / (input_dbm[index] - input_dbm[index - 1])

@@ -8,8 +8,16 @@ class RawFileError(ValueError):
     pass
 
 
+class Plot(dict):
+    """Vectors of one plot by lower-case name, with the plot's name (for example 'AC Analysis')."""
+
+    def __init__(self, name, vectors):
+        super().__init__(vectors)
+        self.name = name
+
+
 def read(path):
-    """Plots of an ngspice raw file, binary or ASCII, as a list of {name: array}."""
+    """Plots of an ngspice raw file, binary or ASCII, in file order."""
     data = Path(path).read_bytes()
     if not data:
         raise RawFileError(f"{path}: empty file")
@@ -20,19 +28,31 @@ def read(path):
     return plots
 
 
-def last(path):
-    return read(path)[-1]
+def last(path, analysis):
+    """The last plot of a file, which must be of the named analysis.
+
+    A file cut at a plot boundary still reads cleanly, so the caller names what it expects.
+    """
+    plot = read(path)[-1]
+    if plot.name != analysis:
+        raise RawFileError(f"{path}: the last plot is {plot.name!r}, not {analysis!r}")
+    return plot
 
 
 def _plot(data, position, path):
     header = {}
     names = []
+    first = True
     while True:
         end = data.find(b"\n", position)
         if end < 0:
             raise RawFileError(f"{path}: header ends before its data")
         line = data[position:end].decode("latin-1").rstrip("\r")
         position = end + 1
+        # a plot read with a wrong point count would otherwise resync on a later header line
+        if first and not line.startswith("Title:"):
+            raise RawFileError(f"{path}: a plot starts with {line[:40]!r}, not a title")
+        first = False
         if line.startswith("Variables:"):
             count = _count(header, "No. Variables", path)
             for _ in range(count):
@@ -71,14 +91,16 @@ def _plot(data, position, path):
 
     if not np.all(np.isfinite(values)):
         raise RawFileError(f"{path}: non-finite values")
-    return {name: values[:, index] for index, name in enumerate(names)}, position
+    if "Plotname" not in header:
+        raise RawFileError(f"{path}: a plot has no name")
+    return Plot(header["Plotname"], {name: values[:, index] for index, name in enumerate(names)}), position
 
 
 def _ascii(data, position, points, count, complex_data, path):
     values = np.empty((points, count), dtype=complex if complex_data else float)
     for row in range(points):
         for column in range(count):
-            line, position = _next_line(data, position)
+            line, position = _next_line(data, position, path)
             if line is None:
                 raise RawFileError(f"{path}: values end at point {row} of {points}")
             fields = line.split()
@@ -97,10 +119,12 @@ def _ascii(data, position, points, count, complex_data, path):
     return values, position
 
 
-def _next_line(data, position):
+def _next_line(data, position, path):
     while position < len(data):
         end = data.find(b"\n", position)
-        end = len(data) if end < 0 else end
+        if end < 0:
+            # ngspice ends every value line, so an unterminated one was cut, perhaps inside its number
+            raise RawFileError(f"{path}: the last value line has no line end")
         line = data[position:end].decode("latin-1").strip()
         position = end + 1
         if line:

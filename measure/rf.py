@@ -18,15 +18,22 @@ def network(frequency_hz, s11, s21, s12, s22, reference=50.0):
     return skrf.Network(frequency=frequency, s=s, z0=reference)
 
 
-def check_forward(two_port, band=None):
-    """An amplifier's forward gain must exceed its reverse gain in its band, so swapped ports are caught."""
+def check_forward(two_port, band, margin_db=10.0):
+    """An amplifier's forward gain must exceed its reverse gain by margin_db in its band, so swapped ports are caught.
+
+    A passive reciprocal two-port has equal gains in both directions, and the margin keeps it from passing either way round.
+    """
     s = two_port.s
-    keep = np.ones(len(two_port.f), dtype=bool) if band is None else (two_port.f >= band[0]) & (two_port.f <= band[1])
+    keep = (two_port.f >= band[0]) & (two_port.f <= band[1])
     if not keep.any():
         raise OrientationError("no point of the network lies in the band")
     forward, reverse = np.abs(s[keep, 1, 0]), np.abs(s[keep, 0, 1])
-    if np.any(forward <= reverse):
-        raise OrientationError("reverse gain is not below forward gain: ports are swapped or the amplifier is dead")
+    if np.any(forward <= reverse * 10 ** (margin_db / 20)):
+        least = np.min(20 * np.log10(forward / np.maximum(reverse, 1e-300)))
+        raise OrientationError(
+            f"forward gain exceeds reverse gain by only {least:.2f} dB in the band, under {margin_db} dB: "
+            "ports are swapped, or the two-port is passive or dead"
+        )
 
 
 def mu(two_port):

@@ -11,7 +11,7 @@ LEVELS_DBM = [-40, -32, -28, -26, -24, -22, -19, -16]
 # reflection of a resistor
 
 def input_reflection(path):
-    plot = rawfile.last(path)
+    plot = rawfile.last(path, "AC Analysis")
     impedance = plot["v(port)"] / -plot["i(vsource)"]
     return rf.reflection(impedance)
 
@@ -34,7 +34,7 @@ def test_reflection_sign_follows_the_load():
 # fundamental and compression
 
 def test_fundamental_of_a_recorded_sine(records):
-    plot = rawfile.last(records / "sine_tran.raw")
+    plot = rawfile.last(records / "sine_tran.raw", "Transient Analysis")
     assert compression.fundamental(plot["time"], plot["v(out)"], 2.44e9, 10) == pytest.approx(0.010, rel=2e-3)
 
 
@@ -65,26 +65,31 @@ def cubic_outputs(gain, cubic, levels_dbm=LEVELS_DBM):
     return np.array(outputs)
 
 
-def known_p1db_dbm(gain, cubic, reference_dbm=-40):
-    """1 dB below the gain at the reference level: gain ratio 1 - k P with k = 3 cubic R / (2 gain) per watt."""
-    k = 3 * cubic * 50 / (2 * gain)
-    reference = 1 - k * 1e-3 * 10 ** (reference_dbm / 10)
-    watts = (1 - 10 ** (-1 / 20) * reference) / k
-    return 10 * np.log10(watts / 1e-3)
+def exact_p1db_dbm(gain, cubic, resistance=50.0):
+    """1 dB point of y = a1 x - a3 x^3 against a1, at x^2 = (4/3)(1 - 10^(-1/20)) a1/a3, x the available peak."""
+    peak_squared = 4 / 3 * (1 - 10 ** (-1 / 20)) * gain / cubic
+    return 10 * np.log10(peak_squared / (2 * resistance) / 1e-3)
 
 
 def test_known_cubic_compression():
     gain, cubic = 10.0, 3650.0
-    assert known_p1db_dbm(gain, cubic) == pytest.approx(-23.91, abs=0.01)
-    assert compression.input_p1db(LEVELS_DBM, cubic_outputs(gain, cubic)) == pytest.approx(known_p1db_dbm(gain, cubic), abs=0.02)
+    assert exact_p1db_dbm(gain, cubic) == pytest.approx(-24.01, abs=0.01)
+    assert compression.input_p1db(LEVELS_DBM, cubic_outputs(gain, cubic)) == pytest.approx(exact_p1db_dbm(gain, cubic), abs=0.02)
+
+
+def test_compression_near_the_limit_is_not_read_high():
+    # here the -40 dBm level is already 0.06 dB down, which reads the point 0.25 dB high if taken as the reference
+    gain, cubic = 10.0, 9150.0
+    assert exact_p1db_dbm(gain, cubic) == pytest.approx(-28.00, abs=0.01)
+    assert compression.input_p1db(LEVELS_DBM, cubic_outputs(gain, cubic)) == pytest.approx(exact_p1db_dbm(gain, cubic), abs=0.02)
 
 
 def test_compression_moves_with_the_cubic_term():
     gain, cubic = 10.0, 3650.0
-    # four times the cubic term nearly halves the input amplitude at compression
+    # four times the cubic term halves the input amplitude at compression
     lower = compression.input_p1db(LEVELS_DBM, cubic_outputs(gain, 4 * cubic))
-    assert lower == pytest.approx(known_p1db_dbm(gain, 4 * cubic), abs=0.06)
-    assert known_p1db_dbm(gain, cubic) - lower == pytest.approx(5.74, abs=0.1)
+    assert lower == pytest.approx(exact_p1db_dbm(gain, 4 * cubic), abs=0.02)
+    assert exact_p1db_dbm(gain, cubic) - lower == pytest.approx(6.02, abs=0.03)
 
 
 def test_expansion_then_no_compression_gives_none():
@@ -111,13 +116,33 @@ def amplifier(s21=8.0, s12=0.02, s11=0.2, s22=0.3):
     return rf.network(frequency, s11 * ones, s21 * ones, s12 * ones, s22 * ones)
 
 
+BAND = (2.4e9, 2.4835e9)
+
+
 def test_forward_amplifier_passes():
-    rf.check_forward(amplifier())
+    rf.check_forward(amplifier(), BAND)
 
 
 def test_swapped_ports_are_caught():
     with pytest.raises(rf.OrientationError):
-        rf.check_forward(amplifier(s21=0.02, s12=8.0))
+        rf.check_forward(amplifier(s21=0.02, s12=8.0), BAND)
+
+
+@pytest.mark.parametrize("forward, reverse", [(0.5, 0.5), (0.5000001, 0.5), (0.5, 0.5000001)])
+def test_passive_reciprocal_two_port_fails_in_both_orders(forward, reverse):
+    with pytest.raises(rf.OrientationError):
+        rf.check_forward(amplifier(s21=forward, s12=reverse, s11=0.1, s22=0.1), BAND)
+
+
+def test_margin_is_in_decibels():
+    rf.check_forward(amplifier(s21=1.0, s12=0.3), BAND, margin_db=10)
+    with pytest.raises(rf.OrientationError):
+        rf.check_forward(amplifier(s21=1.0, s12=0.33), BAND, margin_db=10)
+
+
+def test_orientation_needs_a_point_in_the_band():
+    with pytest.raises(rf.OrientationError):
+        rf.check_forward(amplifier(), (5e9, 6e9))
 
 
 def test_unilateral_matched_amplifier_is_stable():
@@ -182,6 +207,47 @@ def test_two_plots_in_one_file(records, tmp_path):
     plots = rawfile.read(both)
     assert len(plots) == 2
     assert plots[1]["v(port)"][0] == pytest.approx(2 / 3 * 2)
+    assert [plot.name for plot in plots] == ["AC Analysis", "AC Analysis"]
+
+
+def test_ascii_file_cut_inside_its_last_number_fails(records, tmp_path):
+    text = open(records / "resistor_50.raw").read().rstrip("\n")
+    assert text.endswith("-2.000000000000000e-02,0.000000000000000e+00")
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:-9])
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(cut)
+
+
+def binary_pair(records, tmp_path, first_points):
+    """Two transient plots in one binary file, the first declaring first_points points."""
+    data = open(records / "sine_tran.raw", "rb").read()
+    declared = int(data.split(b"No. Points: ")[1].split(b"\n")[0])
+    wrong = data.replace(f"No. Points: {declared}\n".encode(), f"No. Points: {first_points(declared)}\n".encode(), 1)
+    path = tmp_path / "pair.raw"
+    path.write_bytes(wrong + data)
+    return path
+
+
+@pytest.mark.parametrize("first_points", [lambda n: n - 1, lambda n: n + 1], ids=["fewer", "more"])
+def test_wrong_point_count_before_another_plot_fails(records, tmp_path, first_points):
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(binary_pair(records, tmp_path, first_points))
+
+
+def test_right_point_counts_read_both_plots(records, tmp_path):
+    plots = rawfile.read(binary_pair(records, tmp_path, lambda n: n))
+    assert len(plots) == 2
+    assert np.array_equal(plots[0]["v(out)"], plots[1]["v(out)"])
+
+
+def test_file_cut_at_a_plot_boundary_fails_for_the_analysis_expected(records, tmp_path):
+    # a transient followed by an AC plot, cut where the AC plot begins
+    cut = tmp_path / "cut.raw"
+    shutil.copy(records / "sine_tran.raw", cut)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.last(cut, "AC Analysis")
+    assert rawfile.last(cut, "Transient Analysis")["v(out)"].size > 100
 
 
 # picking a worst
