@@ -2,8 +2,6 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
 from measure import compression, rawfile
 
 LEVELS_DBM = [-40, -32, -28, -26, -24, -22, -19, -16]
@@ -15,7 +13,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     output_peak, source_peak = [], []
     for index, level in enumerate(LEVELS_DBM):
-        plot = rawfile.last(folder / f"compression_{index}.raw")
+        plot = rawfile.last(folder / f"compression_{index}.raw", "Transient Analysis")
         output_peak.append(compression.fundamental(plot["time"], plot["v(out)"], FREQUENCY, PERIODS))
         source_peak.append(compression.fundamental(plot["time"], plot["v(emf)"], FREQUENCY, PERIODS))
 

@@ -23,19 +23,14 @@ Xlgplain aplain rfinplain gate_inductor
 Xmixerplain outplain mixer_load
 
 .control
-* M1's current with the ports in place against the plain copy
+* M1's current with the ports in place against the plain copy, as the drops across the
+* two copies' Rload, so that Rload cancels and no device name is needed
 op
-let iported = @m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_5.msky130_fd_pr__nfet_01v8[id]
-let iported = iported + @m.xdut.xcore.xm1_6.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_7.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_8.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_9.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_10.msky130_fd_pr__nfet_01v8[id]
-let iported = iported + @m.xdut.xcore.xm1_11.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_12.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_13.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_14.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_15.msky130_fd_pr__nfet_01v8[id]
-let iported = iported + @m.xdut.xcore.xm1_16.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_17.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_18.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_19.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm1_20.msky130_fd_pr__nfet_01v8[id]
-let iplain = @m.xplain.xcore.xm1_1.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_2.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_3.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_4.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_5.msky130_fd_pr__nfet_01v8[id]
-let iplain = iplain + @m.xplain.xcore.xm1_6.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_7.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_8.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_9.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_10.msky130_fd_pr__nfet_01v8[id]
-let iplain = iplain + @m.xplain.xcore.xm1_11.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_12.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_13.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_14.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_15.msky130_fd_pr__nfet_01v8[id]
-let iplain = iplain + @m.xplain.xcore.xm1_16.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_17.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_18.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_19.msky130_fd_pr__nfet_01v8[id] + @m.xplain.xcore.xm1_20.msky130_fd_pr__nfet_01v8[id]
-write stability_op.raw iported iplain
+let drop_ported = v(xdut.vddf) - v(out)
+let drop_plain = v(xplain.vddf) - v(outplain)
+write stability_op.raw drop_ported drop_plain
 
-sp dec 50 1e7 2e10
+sp dec 100 1e7 2e10
 write stability.raw S_1_1 S_1_2 S_2_1 S_2_2
 .endc
 

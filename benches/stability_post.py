@@ -1,30 +1,28 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
 from measure import rawfile, rf
 
 SHIFT_LIMIT_PCT = 1.0
+BAND = (2.4e9, 2.4835e9)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    bias = rawfile.last(folder / "stability_op.raw")
-    ported, plain = float(bias["iported"][0]), float(bias["iplain"][0])
+    bias = rawfile.last(folder / "stability_op.raw", "Operating Point")
+    ported, plain = float(bias["drop_ported"][0]), float(bias["drop_plain"][0])
     shift = 100 * (ported / plain - 1)
-    print(f"m1_current_ma = {1e3 * plain:.5f}")
+    print(f"rload_drop_v = {plain:.5f}")
     print(f"m1_current_shift_pct = {shift:.5g}")
 
-    sweep = rawfile.last(folder / "stability.raw")
+    sweep = rawfile.last(folder / "stability.raw", "SP Analysis")
     two_port = rf.network(
         np.real(sweep["frequency"]), sweep["s_1_1"], sweep["s_2_1"], sweep["s_1_2"], sweep["s_2_2"]
     )
-    rf.check_forward(two_port)
+    rf.check_forward(two_port, BAND)
 
     # with the ports pulling M1 off its operating point, mu describes another circuit
     if abs(shift) > SHIFT_LIMIT_PCT:

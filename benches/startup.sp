@@ -25,7 +25,7 @@ Shold vdd xdut.pb hold 0 hold_switch
 .tran 5n 26u 0 5n
 
 .control
-save v(xdut.vddf) v(out) v(xdut.xref.kick_source) v(xdut.xref.ref_source)
+save v(xdut.vddf) v(out) v(xdut.xref.kick_source) v(xdut.xref.ref_source) i(vsupply)
 run
 
 * M1's current as the drop across Rload
@@ -64,6 +64,17 @@ if settled gt 0.1
     let zero_us = (zero_last - 15u) * (zero_last gt 15u) * 1e6
   end
 end
+* in-rush of the power-up, for the datasheet (the source current is negative)
+meas tran supply_peak_a min i(vsupply) from=0 to=12u
+meas tran supply_settled_a avg i(vsupply) from=11u to=12u
+meas tran drop_peak max drop from=0 to=12u
+let supply_peak_ma = -supply_peak_a*1e3
+let supply_settled_ma = -supply_settled_a*1e3
+let core_peak_ratio = drop_peak/settled
+echo "supply_peak_ma = $&supply_peak_ma"
+echo "supply_settled_ma = $&supply_settled_ma"
+echo "core_peak_ratio = $&core_peak_ratio"
+
 echo "ramp_us = $&ramp_us"
 echo "zero_us = $&zero_us"
 .endc

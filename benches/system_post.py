@@ -4,13 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
 from measure import compression, figures, rawfile
 
 FREQUENCY = 2.44e9
 PERIODS = 20
-WINDOW_ENDS = {"00": 1.2e-6, "01": 1.4e-6, "10": 1.6e-6, "11": 1.8e-6}
+WINDOW_ENDS = {"00": 2.4e-6, "01": 2.6e-6, "10": 2.8e-6, "11": 3.0e-6}
 TESTER_HOLD = 0.9
 
 # the replica carries about 85 uA at tt and at least half of that at any corner, and an off bus leaks nanoamperes
@@ -56,7 +54,7 @@ def code_checks(plot, vdd):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    plot = rawfile.last(folder / "system.raw")
+    plot = rawfile.last(folder / "system.raw", "Transient Analysis")
 
     gains = []
     for code, end in WINDOW_ENDS.items():

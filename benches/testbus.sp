@@ -8,7 +8,17 @@ Vtest1 drive1 0 0
 Vtest0 drive0 0 {vdd}
 Xdrive1 drive1 test1 pin_driver
 Xdrive0 drive0 test0 pin_driver
-Xdut vdd 0 rfin out test1 test0 atest coexist_lna
+
+* coexist_lna's leaf cells wired here, so that lna_core is a top-level instance whose
+* VDDF pin current (M1's drain current) .probe can read, drawn or not
+Xfilter vdd vddf 0 rail_filter
+Xref vdd pb 0 bias_ref
+Xmirror vdd pb vbg vb2 vbd 0 bias_mirror
+Xcore rfin vbg vb2 vddf out rep 0 lna_core
+Xdetector out vbd det vdd 0 detector
+Xbus rep det atest en_rep en_rep_b en_det en_det_b vdd 0 test_bus
+Xdecoder test0 test1 en_rep en_rep_b en_det en_det_b vdd 0 test_decoder
+.probe i(Xcore,4)
 
 * tester holds ATEST
 Vatest atest 0 0.9
@@ -19,30 +29,11 @@ Xlg a rfin gate_inductor
 Xmixer out mixer_load
 
 .control
-save v(out) i(vatest)
+save v(out) i(vatest) xcore:vddf#branch
 
 * replica selected
 op
-let m1_current = @m.xdut.xcore.xm1_1.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_2.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_3.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_4.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_5.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_6.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_7.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_8.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_9.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_10.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_11.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_12.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_13.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_14.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_15.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_16.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_17.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_18.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_19.msky130_fd_pr__nfet_01v8[id]
-let m1_current = m1_current + @m.xdut.xcore.xm1_20.msky130_fd_pr__nfet_01v8[id]
+let m1_current = xcore:vddf#branch
 let atest_current = -i(vatest)
 let replica_error_pct = 100*(atest_current - m1_current/10)/(m1_current/10)
 let m1_current_ma = m1_current*1e3
