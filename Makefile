@@ -4,8 +4,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 4
 
-.PHONY: all deps sim test pytest signoff pending clean
+.PHONY: all deps sim layout test pytest signoff pending crossings mismatch settling pictures clean
 
 all: test
 
@@ -15,24 +16,39 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 deps: $(VENV)/ready
-	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
-	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@for tool in ngspice signoff magic netgen klayout; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
 
-sim: deps
+sim: deps layout
 	signoff sim signoff/lna.toml system --corner tt
+
+layout: deps
+	python3 layout/draw.py
 
 test: pytest signoff pending
 
 pytest: deps
 	python3 -m pytest -q
 
-signoff: deps
+signoff: deps layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# records outside CI, written into doc/
+crossings: deps layout
+	python3 -m benches.records crossings -j $(JOBS)
+
+mismatch: deps layout
+	python3 -m benches.records mismatch -j 8
+
+settling: deps layout
+	signoff sim signoff/lna.toml compression_settled --corner ss_hot
+
+pictures: deps layout
+	python3 layout/pictures.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,239 @@
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "records"
+
+CROSSINGS = [
+    {"name": "ff_hot_low_vdd", "process": "ff", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"},
+    {"name": "ss_cold_high_vdd", "process": "ss", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "tt_passives_high", "process": "tt", "vdd": 1.8, "temp": 27, "res": "high", "cap": "high"},
+    {"name": "tt_passives_low", "process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "low"},
+    {"name": "ff_cold_passives_high", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ss_hot_passives_low", "process": "ss", "vdd": 1.62, "temp": 85, "res": "low", "cap": "low"},
+    {"name": "sf", "process": "sf", "vdd": 1.8, "temp": 27},
+    {"name": "fs", "process": "fs", "vdd": 1.8, "temp": 27},
+]
+CROSSING_BENCHES = ["ac", "noise", "supply", "testbus", "startup", "stability", "compression"]
+
+# testbus at 300 samples at tt and ss_cold, ac at 20 samples at tt
+MISMATCH_ROWS = [
+    ("atest_mismatch", "testbus.replica_error_pct", 300, ["tt", "ss_cold"]),
+    ("gain_mismatch", "ac.gain_min_db", 20, ["tt"]),
+    ("s11_mismatch", "ac.s11_max_db", 20, ["tt"]),
+]
+
+
+def configuration():
+    """The project's library, spice settings and benches, with every row it holds and its limits."""
+    project = tomllib.loads((ROOT / "signoff/lna.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff/lna.limits.toml").read_text())
+    rows = {row["name"]: row for row in limits["spec"] + project.get("spec", [])}
+    return project, limits, rows
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return '"' + str(value).replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def table(name, entries):
+    lines = []
+    for entry in entries:
+        lines.append(f"[[{name}]]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in entry.items()]
+        lines.append("")
+    return lines
+
+
+def write_configuration(path, project, limits, corners, rows):
+    lines = [f'kind = "{limits["kind"]}"', f'kit = "{limits["kit"]}"', "", "[models]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in limits["models"].items()]
+    for section in ("library", "spice"):
+        lines += ["", f"[{section}]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in project.get(section, {}).items()]
+    lines.append("")
+    for cell in project.get("cell", []):
+        lines += table("cell", [cell])
+    lines += table("corner", corners) + table("bench", project["bench"]) + table("spec", rows)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def plain_row(row, **changes):
+    kept = {key: row[key] for key in ("name", "figure", "min", "max", "unit", "stretch") if key in row}
+    return {**kept, **changes}
+
+
+def simulate(config, benches, out, jobs):
+    command = ["signoff", "sim", str(config), *benches, "-j", str(jobs), "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(done.stdout + done.stderr)
+    return command, done
+
+
+def values(out):
+    path = out / "spec" / "values.csv"
+    if not path.exists():
+        sys.exit(f"{path} is missing; see {out / 'sim.log'}")
+    with open(path) as handle:
+        return list(csv.DictReader(handle))
+
+
+def revision():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return commit + (" with uncommitted changes to the cells, benches or layout" if dirty else "")
+
+
+def meets(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def limit_text(row):
+    parts = ([f"at least {row['min']:g}"] if "min" in row else []) + ([f"at most {row['max']:g}"] if "max" in row else [])
+    return ", ".join(parts)
+
+
+def failures(log, corner):
+    """What the run printed about a corner that gave no value."""
+    return [line for line in log.splitlines() if f" {corner}:" in line and ("exited" in line or "error" in line.lower())]
+
+
+def crossings(jobs):
+    project, limits, rows = configuration()
+    benches = set(CROSSING_BENCHES)
+    chosen = [plain_row(row) for row in rows.values() if row["figure"].split(".")[0] in benches and "samples" not in row]
+    config = BUILD / "crossings.toml"
+    write_configuration(config, project, limits, CROSSINGS, chosen)
+    out = BUILD / "crossings"
+    command, done = simulate(config.relative_to(ROOT), CROSSING_BENCHES, out, jobs)
+    found = {(entry["row"], entry["where"]): entry for entry in values(out)}
+
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "This page is generated by ``make crossings`` (benches/records.py) and is not edited by hand. "
+        f"It holds every figure of ``{' '.join(command[:3])} {' '.join(CROSSING_BENCHES)}`` at the eight crossings below, "
+        f"run on commit {revision()}, outside CI. Each figure is marked with the netlist that made it, schematic or extracted, "
+        "and a figure outside the specification's limit is marked unmet.",
+        "",
+        ".. list-table:: Crossings",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Process",
+        "     - VDD (V)",
+        "     - Temperature (C)",
+        "     - Resistors and capacitors",
+    ]
+    for corner in CROSSINGS:
+        lines += [f"   * - {corner['name']}", f"     - {corner['process']}", f"     - {corner['vdd']}",
+                  f"     - {corner['temp']}", f"     - {corner.get('res', 'typical')}"]
+    lines += ["", ".. list-table:: Figures", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {corner['name']}" for corner in CROSSINGS]
+    unmet, missing = 0, 0
+    for row in chosen:
+        lines += [f"   * - {row['name']} ({row.get('unit', '')})".replace(" ()", ""), f"     - {limit_text(row)}"]
+        for corner in CROSSINGS:
+            entry = found.get((row["name"], corner["name"]))
+            if entry is None:
+                missing += 1
+                lines.append("     - no value")
+                continue
+            value = float(entry["value"])
+            mark = "" if meets(row, value) else ", unmet"
+            unmet += mark != ""
+            stretch = " (stretch)" if row.get("stretch") else ""
+            lines.append(f"     - {value:.4g} ({entry['netlist']}{mark}{stretch})")
+    lines += ["", f"{unmet} figures are outside their limits and {missing} runs gave no value."]
+    problems = [line for corner in CROSSINGS for line in failures(done.stdout, corner["name"])]
+    if problems:
+        lines += ["", "The runs that gave no value printed:", ""] + [f"- ``{line.strip()}``" for line in problems]
+    (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines) + "\n")
+    print(f"doc/crossings.rst: {unmet} unmet, {missing} without a value")
+    return 1 if done.returncode not in (0, 1) else 0
+
+
+def mismatch(jobs):
+    project, limits, rows = configuration()
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    chosen = []
+    for name, figure, samples, at in MISMATCH_ROWS:
+        source = next(row for row in rows.values() if row["figure"] == figure)
+        chosen.append(plain_row(source, name=name, samples=samples, corners=at, reason="mismatch record"))
+    used = sorted({corner for *_, at in MISMATCH_ROWS for corner in at}, key=list(corners).index)
+    config = BUILD / "mismatch.toml"
+    write_configuration(config, project, limits, [corners[name] for name in used], chosen)
+    out = BUILD / "mismatch"
+    benches = sorted({figure.split(".")[0] for _, figure, *_ in MISMATCH_ROWS})
+    command, done = simulate(config.relative_to(ROOT), benches, out, jobs)
+    entries = values(out)
+
+    lines = [
+        "Mismatch",
+        "========",
+        "",
+        "This page is generated by ``make mismatch`` (benches/records.py) and is not edited by hand. "
+        f"It holds the statistics of ``{' '.join(command[:3])} {' '.join(benches)}`` with the sign-off command's fixed seeds, "
+        f"run on commit {revision()}, outside CI. The worst sample is the one farthest from the middle of its limits.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Figure",
+        "     - Corner",
+        "     - Samples",
+        "     - Mean",
+        "     - Sigma",
+        "     - Worst",
+        "     - Limit",
+        "     - Netlist",
+    ]
+    for name, figure, samples, at in MISMATCH_ROWS:
+        row = next(row for row in chosen if row["name"] == name)
+        for corner in at:
+            picked = [entry for entry in entries if entry["row"] == name and entry["where"].startswith(f"{corner} sample ")]
+            data = np.array([float(entry["value"]) for entry in picked])
+            if data.size == 0:
+                lines += [f"   * - {figure}", f"     - {corner}", "     - 0", "     - no value", "     -", "     -",
+                          f"     - {limit_text(row)}", "     -"]
+                continue
+            middle = (row.get("min", -np.inf) + row.get("max", np.inf)) / 2 if "min" in row and "max" in row else None
+            if middle is not None:
+                worst = data[np.argmax(np.abs(data - middle))]
+            else:
+                worst = np.min(data) if "min" in row else np.max(data)
+            netlists = ", ".join(sorted({entry["netlist"] for entry in picked}))
+            mark = "" if meets(row, worst) else " (unmet)"
+            lines += [f"   * - {figure} ({row.get('unit', '')})", f"     - {corner}", f"     - {data.size} of {samples}",
+                      f"     - {np.mean(data):.4g}", f"     - {np.std(data, ddof=1):.4g}", f"     - {worst:.4g}{mark}",
+                      f"     - {limit_text(row)}", f"     - {netlists}"]
+    (ROOT / "doc" / "mismatch.rst").write_text("\n".join(lines) + "\n")
+    print("doc/mismatch.rst written")
+    return 1 if done.returncode not in (0, 1) else 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    arguments = parser.parse_args()
+    sys.exit({"crossings": crossings, "mismatch": mismatch}[arguments.record](arguments.jobs))
+
+
+if __name__ == "__main__":
+    main()
