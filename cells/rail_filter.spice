@@ -2,7 +2,8 @@
 
 XR VDD VDDF sky130_fd_pr__res_generic_po w=10 l=50
 
-* Plates stay at 30 um because the kit's DRC deck (capm.6) flags larger ones.
+* Plates stay at 30 um because the MIM generator in Magic draws no larger side.
+* The KLayout deck of the kit sets no upper limit.
 XC_1 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_2 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_3 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -73,8 +74,5 @@ XC_67 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_68 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_69 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC_70 VDDF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire loads
-CWIRE_VDDF VDDF VSS 5f
 
 .ends
