@@ -29,17 +29,16 @@ XMPD VBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=
 XMDD VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * supply filters
-XCRG REPLICA_GATE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* XCRG and XCVBG are two units each, since the MIM generator in Magic draws no side
+* above 30 um. Each pair has 0.02 % more area than the single 32 um or 39 um plate.
+XCRG_1 REPLICA_GATE VSS sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
+XCRG_2 REPLICA_GATE VSS sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
 XRFG REPLICA_GATE VBG VSS sky130_fd_pr__res_high_po w=0.69 l=5.6
-XCVBG VBG VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCVBG_1 VBG VSS sky130_fd_pr__cap_mim_m3_1 w=27.58 l=27.58
+XCVBG_2 VBG VSS sky130_fd_pr__cap_mim_m3_1 w=27.58 l=27.58
 XCCD CASCODE_DIODE VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRFC CASCODE_DIODE VB2 VSS sky130_fd_pr__res_high_po w=0.69 l=38.6
 XCVB2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XCVBD VBD VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* estimated wire loads
-CWIRE_VBG VBG VSS 3f
-CWIRE_VB2 VB2 VSS 3f
-CWIRE_VBD VBD VSS 2f
 
 .ends
