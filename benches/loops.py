@@ -57,19 +57,21 @@ class LoopError(RuntimeError):
 
 def open_loop(netlist, cell, gate, drains, sources):
     """The netlist with the named MOSFETs' gates moved to LOOP_FORWARD, fed from the gate net by a probe source."""
+    # the extraction writes inner nets in lower case, and ngspice ignores case
+    gate, drains, sources = gate.lower(), {name.lower() for name in drains}, {name.lower() for name in sources}
     lines = netlist.replace("\n+", " ").splitlines()
     inside, moved, out = False, 0, []
     for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", cell]:
+        if [word.lower() for word in words[:2]] == [".subckt", cell]:
             inside = True
         elif inside and words and words[0].lower() == ".ends":
-            out.append(f"Vloop_probe LOOP_FORWARD {gate} dc 0 ac {{probe_{cell}}}")
+            out.append(f"Vloop_probe loop_forward {gate} dc 0 ac {{probe_{cell}}}")
             inside = False
         elif inside and words and words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5]:
-            drain, device_gate, source = words[1:4]
+            drain, device_gate, source = (word.lower() for word in words[1:4])
             if device_gate == gate and {drain, source} <= drains | sources and (drain in drains or source in drains):
-                words[2] = "LOOP_FORWARD"
+                words[2] = "loop_forward"
                 line = " ".join(words)
                 moved += 1
         out.append(line)

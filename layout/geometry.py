@@ -102,7 +102,7 @@ class Drawing:
         pitch = size + space
         columns = max(1, int((box.width() - 2 * margin - size) / pitch + 1e-6) + 1)
         rows = max(1, int((box.height() - 2 * margin - size) / pitch + 1e-6) + 1)
-        if box.width() < size + 2 * margin or box.height() < size + 2 * margin:
+        if box.width() < size + 2 * margin - 1e-6 or box.height() < size + 2 * margin - 1e-6:
             raise ValueError(f"{lower}-{upper} cut does not fit in {box}")
         left = snap(box.center().x - (columns * size + (columns - 1) * space) / 2)
         bottom = snap(box.center().y - (rows * size + (rows - 1) * space) / 2)

@@ -14,9 +14,9 @@ XMDR REPLICA_DRAIN REPLICA_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3
 .ends
 """
 
-# an extracted device with its source and drain listed the other way round, split over two lines
+# an extracted device in lower case with its source and drain listed the other way round, split over two lines
 EXTRACTED = """.subckt bias_mirror VDD PB VBG VB2 VBD VSS
-X3 VSS REPLICA_GATE REPLICA_DRAIN VSS sky130_fd_pr__nfet_01v8
+X3 VSS replica_gate replica_drain VSS sky130_fd_pr__nfet_01v8
 + ad=1.3 as=1.3 w=4.5 l=0.3
 .ends
 """
@@ -30,16 +30,16 @@ def test_only_the_replica_gate_is_opened():
     text, moved = opened(MIRROR)
     assert moved == 1
     lines = text.splitlines()
-    assert "XMDR REPLICA_DRAIN LOOP_FORWARD VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3" in lines
+    assert "XMDR REPLICA_DRAIN loop_forward VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3" in lines
     assert "XMBOOST VDD REPLICA_GATE VB2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15" in lines
     assert "XMDR REPLICA_DRAIN REPLICA_GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3" in lines
-    assert lines.index("Vloop_probe LOOP_FORWARD REPLICA_GATE dc 0 ac {probe_bias_mirror}") == lines.index(".ends") - 1
+    assert lines.index("Vloop_probe loop_forward replica_gate dc 0 ac {probe_bias_mirror}") == lines.index(".ends") - 1
 
 
 def test_an_extracted_device_is_found_either_way_round():
     text, moved = opened(EXTRACTED)
     assert moved == 1
-    assert "X3 VSS LOOP_FORWARD REPLICA_DRAIN VSS sky130_fd_pr__nfet_01v8 ad=1.3 as=1.3 w=4.5 l=0.3" in text
+    assert "X3 VSS loop_forward replica_drain VSS sky130_fd_pr__nfet_01v8 ad=1.3 as=1.3 w=4.5 l=0.3" in text
 
 
 def test_a_loop_that_is_not_there_fails():
