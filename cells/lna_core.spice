@@ -7,7 +7,8 @@ XCdc_2 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRgb VBG GATE VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * M1, 20 fingers of 4.5/0.3
-* The width is set by the 200 fF wanted at RFIN and the length by the spread between the
+* The width is set by the 180 to 260 fF wanted at RFIN (193 fF here, 256 fF once the
+* layout is extracted with Cdc's bottom plates) and the length by the spread between the
 * two-finger replica and the one-finger bias diode. The inversion coefficient follows,
 * near 4 at 42.5 uA a finger (gm/ID of 11.8 per volt).
 XM1_1 DRAIN1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
@@ -66,11 +67,5 @@ XM2R_2 REP VB2 DRAIN1R VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as
 XCb2_1 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCb2_2 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCb2_3 VB2 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire loads
-CWIRE_RFIN RFIN VSS 8f
-CWIRE_GATE GATE VSS 5f
-CWIRE_DRAIN1 DRAIN1 VSS 4f
-CWIRE_OUT OUT VSS 8f
 
 .ends
