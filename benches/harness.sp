@@ -2,8 +2,8 @@
 
 .param fc = 2.44e9
 
-* gate inductor value that resonates the core's input at fc
-.param lg = 20.5n
+* gate inductor value that resonates the extracted core's input (about 256 fF) at fc
+.param lg = 16.6n
 
 * M1's distributed gate resistance, which the kit's cards leave out (rgatemod = 0).
 * 20 fingers of 4.5 um by 0.3 um contacted at both ends: 48 ohm/sq x 15 sq / 12 / 20.
