@@ -5,11 +5,12 @@ system bench: whole circuit from the supply ramp, 2.44 GHz tone, every TEST code
 .param emf_peak = 6.325e-3
 
 * supply ramp, then TEST = 00 until 2.2 us after the ramp, past the 2 us start-up limit,
-* and 01, 10, 11 for 0.2 us each
+* then 01 for 0.12 us, 10 for 0.2 us and 11 for 0.12 us. Code 10 gets longer because DET
+* recovers from sharing its charge with the ATEST pin over about 0.15 us.
 Vsupply source 0 pwl(0 0 0.2u {vdd})
 Xfeed source vdd supply_feed
-Vtest1 drive1 0 pwl(0 0 2.6u 0 2.601u {vdd})
-Vtest0 drive0 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.6u {vdd} 2.601u 0 2.8u 0 2.801u {vdd})
+Vtest1 drive1 0 pwl(0 0 2.52u 0 2.521u {vdd})
+Vtest0 drive0 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.52u {vdd} 2.521u 0 2.72u 0 2.721u {vdd})
 Xdrive1 drive1 test1 pin_driver
 Xdrive0 drive0 test0 pin_driver
 Xdut vdd 0 rfin out test1 test0 atest coexist_lna
@@ -17,7 +18,7 @@ Xdut vdd 0 rfin out test1 test0 atest coexist_lna
 * tester: a 0.9 V hold through 100 ohm, opened in code 10 to leave a 10 Mohm voltmeter
 Vhold hold 0 0.9
 Stester atest hold hold_control 0 tester_switch
-Vhold_control hold_control 0 pwl(0 1 2.6u 1 2.601u 0 2.8u 0 2.801u 1)
+Vhold_control hold_control 0 pwl(0 1 2.52u 1 2.521u 0 2.72u 0 2.721u 1)
 .model tester_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 Rmeter atest 0 10meg
 Cpin atest 0 0.5p
@@ -30,7 +31,7 @@ Xmixer out mixer_load
 * 13.7 points a period, so the transient reads about 0.1 dB under the AC gain;
 * the default reltol keeps the step at that bound and the run inside its CPU budget
 .options reltol=1e-3
-.tran 30p 3.0u 0 30p
+.tran 30p 2.84u 0 30p
 
 .control
 save v(out) v(emf) v(atest) v(xdut.det) v(test1) v(test0) i(vhold)

@@ -8,7 +8,7 @@ from measure import compression, figures, rawfile
 
 FREQUENCY = 2.44e9
 PERIODS = 20
-WINDOW_ENDS = {"00": 2.4e-6, "01": 2.6e-6, "10": 2.8e-6, "11": 3.0e-6}
+WINDOW_ENDS = {"00": 2.4e-6, "01": 2.52e-6, "10": 2.72e-6, "11": 2.84e-6}
 TESTER_HOLD = 0.9
 
 # the replica carries about 85 uA at tt and at least half of that at any corner, and an off bus leaks nanoamperes
