@@ -45,7 +45,7 @@ mismatch: deps layout
 	python3 -m benches.records mismatch -j 8
 
 settling: deps layout
-	signoff sim signoff/lna.toml compression_settled --corner ss_hot
+	python3 -m benches.records settling -j 5
 
 pictures: deps layout
 	python3 layout/pictures.py

@@ -2,7 +2,7 @@ compression settling bench: gain at one level over the first 20 periods and afte
 .include ../cells/coexist_lna.spice
 .include harness.sp
 
-* available power from 50 ohm, near P1dB at ss_hot unless set with --at
+* available power from 50 ohm, near P1dB at ss_hot, or as set with --at
 .param level_dbm = -19
 .param emf_peak = {2*sqrt(2*50*1e-3*10^(level_dbm/10))}
 
