@@ -112,6 +112,20 @@ def meets(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def worst_sample(row, data):
+    """The sample farthest from the middle of a two-sided limit, or nearest a one-sided one."""
+    data = np.asarray(data, dtype=float)
+    if data.size == 0 or not np.all(np.isfinite(data)):
+        raise ValueError("a sample is missing")
+    if "min" in row and "max" in row:
+        return float(data[np.argmax(np.abs(data - (row["min"] + row["max"]) / 2))])
+    if "min" in row:
+        return float(np.min(data))
+    if "max" in row:
+        return float(np.max(data))
+    raise ValueError(f"row {row.get('name')} has no limit")
+
+
 def limit_text(row):
     parts = ([f"at least {row['min']:g}"] if "min" in row else []) + ([f"at most {row['max']:g}"] if "max" in row else [])
     return ", ".join(parts)
@@ -241,11 +255,7 @@ def mismatch(jobs):
                 lines += [f"   * - {figure}", f"     - {corner}", "     - 0", "     - no value", "     -", "     -",
                           f"     - {limit_text(row)}", "     -"]
                 continue
-            middle = (row.get("min", -np.inf) + row.get("max", np.inf)) / 2 if "min" in row and "max" in row else None
-            if middle is not None:
-                worst = data[np.argmax(np.abs(data - middle))]
-            else:
-                worst = np.min(data) if "min" in row else np.max(data)
+            worst = worst_sample(row, data)
             kinds = ", ".join(netlists(picked))
             mark = "" if meets(row, worst) else " (unmet)"
             lines += [f"   * - {figure} ({row.get('unit', '')})", f"     - {corner}", f"     - {data.size} of {samples}",

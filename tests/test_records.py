@@ -1,0 +1,50 @@
+import pytest
+
+from benches import records
+
+BOTH = {"name": "atest", "min": -15, "max": 15}
+LOW = {"name": "gain", "min": 12}
+HIGH = {"name": "s11", "max": -8}
+
+
+@pytest.mark.parametrize("data", [[-9.0, 4.0, 7.5], [7.5, 4.0, -9.0]])
+def test_worst_of_a_two_sided_row_in_both_orders(data):
+    assert records.worst_sample(BOTH, data) == -9.0
+
+
+@pytest.mark.parametrize("data", [[20.6, 21.9], [21.9, 20.6]])
+def test_worst_of_a_lower_limit_in_both_orders(data):
+    assert records.worst_sample(LOW, data) == 20.6
+
+
+@pytest.mark.parametrize("data", [[-18.2, -17.0], [-17.0, -18.2]])
+def test_worst_of_an_upper_limit_in_both_orders(data):
+    assert records.worst_sample(HIGH, data) == -17.0
+
+
+def test_worst_of_nothing_or_a_missing_sample_fails():
+    with pytest.raises(ValueError):
+        records.worst_sample(BOTH, [])
+    with pytest.raises(ValueError):
+        records.worst_sample(BOTH, [1.0, float("nan")])
+
+
+def test_limits_hold_at_their_edges_only():
+    assert records.meets(BOTH, 15) and records.meets(BOTH, -15)
+    assert not records.meets(BOTH, 15.01) and not records.meets(BOTH, -15.01)
+    assert records.meets(LOW, 12) and not records.meets(LOW, 11.99)
+
+
+def test_failures_skip_figure_lines():
+    log = "\n".join([
+        "testbus sf: m1_current_ma=0.85, replica_error_pct=-0.7",
+        "stability sf: the post of bench stability exited with 1: OrientationError",
+        "stability sf mismatch: mu_min=1.2..1.3(sigma 0.01)",
+        "row stability, not measured: 1 of 1 runs gave no value: at sf",
+    ])
+    assert records.failures(log, "sf") == ["stability sf: the post of bench stability exited with 1: OrientationError"]
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        records.values(tmp_path)
