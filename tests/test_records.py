@@ -48,3 +48,11 @@ def test_failures_skip_figure_lines():
 def test_missing_values_fail(tmp_path):
     with pytest.raises(SystemExit):
         records.values(tmp_path)
+
+
+def test_netlists_name_the_drawn_cells():
+    project = {"library": {"cells": ["lna_core", "bias_ref", "detector"]},
+               "cell": [{"name": "lna_core", "layout": "build/gds/lna_core.gds"}]}
+    text = records.netlists(project)
+    assert text.startswith("lna_core was simulated from its extracted layout, and bias_ref and detector from")
+    assert records.netlists({"library": {"cells": ["bias_ref"]}}) == "Every cell was simulated from its schematic."
