@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan and the specification found four more cases. Each finding below was worked through on the plan's own numbers. The table keeps the failing case, how serious it is, what was changed, and the test or run that now covers it. No limit of the specification was eased to answer any of them.
+The plan was reviewed before design work began, and a second reading of the plan and the specification found four more cases. The plan's sections on layout, the logic flow, the model and the planted faults had a review of their own when they were written, and the first cut of the whole circuit was reviewed again before the core was drawn. Each finding below was worked through on the plan's own numbers or on the named run. The table keeps the failing case, how serious it is, what was changed, and the test or run that now covers it. No limit of the specification was eased to answer any of them.
 
 Findings on the plan
 --------------------
@@ -24,7 +24,7 @@ Findings on the plan
      - With OUT at 1 V at tt and a constant-gm current of up to 1.7 times typical, OUT falls near 0.66 V at ss_hot and a -28 dBm swing drives M2 into triode.
      - serious
      - Rload is 200 to 330 ohm, the IR drop of the load and the filter is 0.45 V or less at tt, and OUT sits near 1.35 V. Headroom is budgeted at ss_hot and at the hot, low-resistor, 1.62 V crossing.
-     - The p1db row at ss_hot. The crossing run outside CI is not run yet and is listed as pending.
+     - The p1db row at ss_hot. The crossings record (``make crossings``) holds the hot, low-resistor, 1.62 V crossing at a P1dB of -19.06 dBm on the extracted core.
    * - R3
      - A start-up figure timed into 5 % of its own final value passed a reference that never starts and a start-up leg that never turns off.
      - serious
@@ -39,7 +39,7 @@ Findings on the plan
      - A two-finger replica of a 0.15 um M1 spreads 5.0 % to 6.4 % in current, so the worst of 20 samples at -40 C is near 13.5 %.
      - serious
      - M1 is 0.3 um long with identical repeated fingers for M1 and M1R. The budget is 3 % systematic and 10 % for the worst of 20 samples at -40 C.
-     - The atest row at every corner and the atest_mismatch row. A 20-sample testbus run at ss_cold on the schematic, recorded under Mismatch below.
+     - The atest row at every corner and the atest_mismatch row. The mismatch record (``make mismatch``) and a 20-sample testbus run at ss_cold on the schematic, both under Mismatch below.
    * - R6
      - A DC-coupled stability port at OUT draws about 3.6 mA through 50 ohm and drives M1 and M2 into triode, so mu reads high.
      - moderate
@@ -49,7 +49,7 @@ Findings on the plan
      - In moderate inversion M1's gain expands, so a cubic fitted to the low levels never compresses.
      - moderate
      - The model bounds OUT between M2's triode edge and VDDF and fits that limit with the cubic term.
-     - The model_gain row. The model is not built yet and is listed as pending.
+     - The model_gain row. The model is not built yet and is listed as pending (model, lna:spec:model_gain).
    * - R8
      - An instance temperature on the NF source resistor can add the nominal temperature, so a true 6.3 dB reads about 6.0 dB.
      - moderate
@@ -82,7 +82,7 @@ Cases from the second reading
      - The rows that must hold on the extracted core sit in a configuration that judges schematics, so layout capacitance at RFIN and OUT could lower the gain below its limit unseen.
      - serious
      - A configuration of kind analog that lists lna_core, bias_mirror and rail_filter, with the extracted-core rows at unchanged limits. The ATEST rows stay with the schematic.
-     - Not built yet, because no layout exists. Listed as pending.
+     - The configurations signoff/lna_core.toml, bias_mirror.toml and rail_filter.toml, each with DRC, LVS, extraction and one row on its cell. signoff/lna.toml simulates the three extracted cells in every bench.
    * - C3
      - A pad check that divides total output noise by the source's share reads 3.01 dB only when the source is left at the corner temperature.
      - moderate
@@ -94,7 +94,115 @@ Cases from the second reading
      - The system bench checks that ATEST follows DET in code 10, takes the replica's current in code 01 and is isolated in codes 00 and 11, and it prints no gain_db when a check fails.
      - The function and function_tt rows, and the system_checks row of the project's own configuration.
 
+Findings on the plan's layout, logic and model
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The testbus and stability benches summed M1's finger currents by device name, which the extracted netlist renumbers, so atest, atest_mismatch and stability would fail on the drawn core. Dividing the Rload drop by a nominal Rload reads +16 % at ff_cold for a true -1.2 %.
+     - serious
+     - The testbus bench wires the leaf cells at its own top level and reads M1's current as the current into lna_core's VDDF pin with ``.probe``. The stability bench compares the Rload drops of its two copies, in which Rload cancels. On the schematic at tt the new testbus figure read -0.74488 % against -0.74485 % by device names, at 0.85116 mA in both, and mu_min read 1.3285 both ways.
+     - The atest, atest_mismatch, stability and stability_bias rows, all on the extracted core.
+   * - R11
+     - Cdc's bottom plates and the gate wiring raise the input capacitance once the core is extracted, so 20.5 nH resonates below the band. The extracted core read 256 fF at RFIN against 193 fF on the schematic, and S11 of -4.9 dB at tt.
+     - serious
+     - The harness's gate inductor is 16.6 nH, found by a sweep on the extracted core. It lies just under the plan's 17 to 24 nH, since the input capacitance is near the top of its budget. The failure note on the extracted input match gives the sweep.
+     - The s11 and nf rows on the extracted core at every corner.
+   * - R12
+     - The model's gain error is a fitting residual, so a circuit slip moves the core and the fitted model together.
+     - serious
+     - The model bench will print the fitted model's own figures, held to the specification's limits, and the model fault will sit in a cell that is not drawn.
+     - Not built yet, listed as pending (model, fault_model).
+   * - R13
+     - The flow's decoder netlist has no junction areas or wire loads.
+     - moderate
+     - Kit cells from their own layout, or junction areas from the generator, and wire capacitance from the flow's SPEF.
+     - Not built yet, listed as pending (decoder_rtl).
+   * - R14
+     - A committed decoder netlist can go stale after an RTL change.
+     - moderate
+     - The benches read the built netlist, or a [[rebuilt]] entry holds the committed copy.
+     - Not built yet, listed as pending (decoder_rtl).
+   * - R15
+     - A source resistor bypassed at RF gives a negative input resistance of about -33 ohm.
+     - moderate
+     - The fallback for the replica spread is a larger replica or a longer M1, and neither is needed.
+     - The atest_mismatch row. The mismatch record gives a worst of +12.78 % in 300 samples at ss_cold on the extracted core, inside the 15 % limit.
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - An ASCII raw file cut inside its last number read a shorter number without an error.
+     - moderate
+     - The reader fails on a value line without its line end, which ngspice always writes.
+     - test_ascii_file_cut_inside_its_last_number_fails
+   * - C6
+     - A wrong point count in a plot before the last one, in a binary file with several plots, resynchronised on a later header line.
+     - moderate
+     - Every plot must start with its Title line.
+     - test_wrong_point_count_before_another_plot_fails, with one point too few and one too many
+   * - C7
+     - A file with several plots cut at a plot boundary read cleanly, so the last plot could be another analysis.
+     - moderate
+     - The caller names the analysis that the last plot must hold (for example AC Analysis), and the reader fails on any other.
+     - test_file_cut_at_a_plot_boundary_fails_for_the_analysis_expected
+   * - C8
+     - The orientation check passed a passive reciprocal two-port in one port order, because forward gain had only to exceed reverse gain.
+     - moderate
+     - Forward gain must exceed reverse gain by 10 dB inside 2.4 to 2.4835 GHz. The stability sweep runs at 100 points a decade so that the band holds points.
+     - test_passive_reciprocal_two_port_fails_in_both_orders and test_margin_is_in_decibels
+   * - C9
+     - P1dB was referred to the gain at the lowest level, which is already compressed, so it read about 0.25 dB high near -28 dBm.
+     - moderate
+     - The small-signal gain is extrapolated to zero input from the two lowest levels, which is exact for a cubic.
+     - test_known_cubic_compression against the exact point of y = a1 x - a3 x^3, and test_compression_near_the_limit_is_not_read_high
+   * - C10
+     - The whole-circuit bench measured code 00 1.0 us after the supply ramp, while the core was still settling.
+     - moderate
+     - Code 00 is measured from 2.2 us after the ramp, past the 2 us start-up limit.
+     - The function and function_tt rows.
+   * - C11
+     - The compression transient runs 20 periods, far shorter than the bias networks' time constants, so it could read P1dB high.
+     - moderate
+     - One level held for 1.5 us, at five levels at ss_hot, outside CI. The settled OUT level falls by about 0.13 V over 0.3 us, and the CI figure reads 0.61 dB high (-18.73 dBm against -19.34 dBm settled), which still leaves 8.66 dB of margin. The CI bench is kept, because eight settled levels would take several minutes of CPU.
+     - The settling record (``make settling``).
+   * - C12
+     - The rail filter's comment blamed capm.6 for the 30 um plates, which is not a rule of the kit's deck.
+     - minor
+     - The comment names Magic's generator, which draws no larger side.
+     - none needed
+   * - C13
+     - Power-up draws an in-rush, with M1's current near 2.5 times its settled value at ff_cold, and no figure recorded it.
+     - minor
+     - The startup bench prints the peak and settled supply current and the core's peak ratio at every corner.
+     - The startup bench's printed figures.
+   * - C14
+     - Finger currents were summed line by line, and the post scripts edited sys.path.
+     - minor
+     - The device-name sums went with R10, and the post scripts run as modules of the project.
+     - The benches' own runs.
+
 Mismatch
 --------
 
 Finding R5 asks for one 20-sample run of the testbus bench at ss_cold on the schematic, outside CI. It was run as ``signoff sim signoff/lna.toml testbus --corner ss_cold --samples 20`` on the cells of the commit that carries this section, with the sign-off command's fixed seeds. On the schematic, the replica's error against M1's current per finger ran from -7.75 % to +9.86 % over the 20 samples, with a sigma of 4.9 %. The worst sample (number 13) is +9.86 %, inside the plan's budget of 10 % for the worst of 20 samples at -40 C and the specification's 15 % limit, with 0.14 % of margin against the budget. The nominal error at ss_cold was -0.65 %. The CI run holds the same 20-sample check at tt only, as the atest_mismatch row.
+
+The mismatch record (``make mismatch``) runs the testbus bench with 300 fixed-seed samples at tt and ss_cold and the ac bench with 20 samples at tt, with lna_core, bias_mirror and rail_filter extracted. The replica's error had a sigma of 3.16 % at tt and 4.09 % at ss_cold, with a worst of +9.58 % and +12.78 % respectively, inside the 15 % limit. The worst of 300 samples lies about 3.1 sigma from the mean, so it is no measure of the plan's budget for the worst of 20. With the same seeds, the 20-sample row at tt now spreads differently from the run on the first cut, since its netlist is another one (split MIM units, no wire estimates, three cells extracted).
