@@ -87,7 +87,7 @@ def mirror_row(drawing, anchors):
     # well, implant and tap
     drawing.rect("nwell", diff.left - 1.4, NTAP[0] - 0.4, diff.right + 1.4, diff.top + 0.68)
     drawing.rect("psdm", diff.left - 0.125, diff.bottom - 0.125, diff.right + 0.125, diff.top + 0.125)
-    ntap(drawing, diff.left - 0.9, NTAP[0], diff.right + 0.9, NTAP[1])
+    drawing.ntap(diff.left - 0.9, NTAP[0], diff.right + 0.9, NTAP[1])
     anchors["ntap_left"] = diff.left - 0.9
     drawing.label("met1", "VDD", (diff.left + diff.right) / 2, sum(NTAP) / 2)
 
@@ -293,20 +293,6 @@ def channel(drawing, lower, upper, anchors):
     island(anchors["vbd_riser"])
 
 
-def ntap(drawing, x1, y1, x2, y2):
-    """An n-tap strip with li1 and met1 over it, as Drawing.ptap draws a p-tap."""
-    drawing.rect("tap", x1, y1, x2, y2)
-    drawing.rect("nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    size, pitch, margin = 0.17, 0.34, 0.12
-    count = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
-    start = snap(x1 + (x2 - x1 - (count * size + (count - 1) * (pitch - size))) / 2)
-    y = snap((y1 + y2) / 2 - size / 2)
-    for index in range(count):
-        x = start + index * pitch
-        drawing.rect("licon", x, y, x + size, y + size)
-    drawing.cuts("li1", "met1", x1, y1, x2, y2)
-
-
 def via(drawing, lower, upper, x, y1, y2):
     """A via column 0.33 um wide centred on x."""
     drawing.cuts(lower, upper, x - 0.165, y1, x + 0.165, y2)
@@ -330,7 +316,3 @@ def bounding(boxes):
     for box in boxes:
         total += box
     return total
-
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 6)

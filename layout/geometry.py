@@ -121,9 +121,16 @@ class Drawing:
 
     def ptap(self, x1, y1, x2, y2):
         """A p-tap strip with li1 and met1 over it. The shorter side must be 0.41 um or more."""
+        self.tap("psdm", x1, y1, x2, y2)
+
+    def ntap(self, x1, y1, x2, y2):
+        """An n-tap strip with li1 and met1 over it, to be drawn inside an n-well."""
+        self.tap("nsdm", x1, y1, x2, y2)
+
+    def tap(self, implant, x1, y1, x2, y2):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.rect("tap", box.left, box.bottom, box.right, box.top)
-        self.rect("psdm", box.left - 0.125, box.bottom - 0.125, box.right + 0.125, box.top + 0.125)
+        self.rect(implant, box.left - 0.125, box.bottom - 0.125, box.right + 0.125, box.top + 0.125)
         size, pitch, margin = 0.17, 0.34, 0.12
         along_x = box.width() >= box.height()
         length = box.width() if along_x else box.height()
