@@ -109,7 +109,7 @@ Findings on the plan's layout, logic and model
    * - R10
      - The testbus and stability benches summed M1's finger currents by device name, which the extracted netlist renumbers, so atest, atest_mismatch and stability would fail on the drawn core. Dividing the Rload drop by a nominal Rload reads +16 % at ff_cold for a true -1.2 %.
      - serious
-     - The testbus bench wires the leaf cells at its own top level and reads M1's current as the current into lna_core's VDDF pin with ``.probe``. The stability bench compares the Rload drops of its two copies, in which Rload cancels. On the schematic at tt the new testbus figure read -0.74488 % against -0.74485 % by device names, at 0.85116 mA in both, and mu_min read 1.3285 both ways.
+     - The testbus bench wires the leaf cells at its own top level and reads M1's current as the current into lna_core's VDDF pin with ``.probe``. The stability bench compares the Rload drops of its two copies, in which Rload cancels. On the schematic at tt (``signoff sim signoff/lna.toml testbus --corner tt`` and the same for stability, each beside a copy of the old deck) the new testbus figure read -0.74488 % against -0.74485 % by device names, at 0.85116 mA in both, and mu_min read 1.3285 both ways.
      - The atest, atest_mismatch, stability and stability_bias rows, all on the extracted core.
    * - R11
      - Cdc's bottom plates and the gate wiring raise the input capacitance once the core is extracted, so 20.5 nH resonates below the band. The extracted core read 256 fF at RFIN against 193 fF on the schematic, and S11 of -4.9 dB at tt.
