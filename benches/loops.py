@@ -56,7 +56,7 @@ class LoopError(RuntimeError):
 
 
 def open_loop(netlist, cell, gate, drains, sources):
-    """The netlist with the named MOSFETs' gates moved to LOOP_FORWARD, fed from the gate net by a probe source."""
+    """The netlist with the named MOSFETs' gates moved to loop_forward, fed from the gate net by a probe source."""
     # the extraction writes inner nets in lower case, and ngspice ignores case
     gate, drains, sources = gate.lower(), {name.lower() for name in drains}, {name.lower() for name in sources}
     lines = netlist.replace("\n+", " ").splitlines()
