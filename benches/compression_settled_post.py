@@ -1,8 +1,6 @@
 import os
 from pathlib import Path
 
-import numpy as np
-
 from measure import compression, rawfile
 
 FREQUENCY = 2.44e9
@@ -11,10 +9,7 @@ PERIODS = 10
 
 def gain_db(plot, end):
     keep = plot["time"] <= end + 1e-15
-    time = plot["time"][keep]
-    out = compression.fundamental(time, plot["v(out)"][keep], FREQUENCY, PERIODS)
-    emf = compression.fundamental(time, plot["v(emf)"][keep], FREQUENCY, PERIODS)
-    return 20 * np.log10(out / (emf / 2))
+    return compression.gain_db(plot["time"][keep], plot["v(out)"][keep], plot["v(emf)"][keep], FREQUENCY, PERIODS)
 
 
 def main():

@@ -59,9 +59,7 @@ def main():
     gains = []
     for code, end in WINDOW_ENDS.items():
         part = window(plot, end)
-        out = compression.fundamental(part["time"], part["v(out)"], FREQUENCY, PERIODS)
-        emf = compression.fundamental(part["time"], part["v(emf)"], FREQUENCY, PERIODS)
-        gain = 20 * np.log10(out / (emf / 2))
+        gain = compression.gain_db(part["time"], part["v(out)"], part["v(emf)"], FREQUENCY, PERIODS)
         print(f"code_{code}_gain_db = {gain:.3f}")
         gains.append(gain)
 

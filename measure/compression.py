@@ -28,6 +28,11 @@ def fundamental(time, signal, frequency, periods):
     return 2 * abs(np.mean(values * phase))
 
 
+def gain_db(time, output, emf, frequency, periods):
+    """Voltage gain from the available source voltage, half the source EMF, over the last whole periods."""
+    return 20 * np.log10(fundamental(time, output, frequency, periods) / (fundamental(time, emf, frequency, periods) / 2))
+
+
 def input_p1db(input_dbm, output_peak):
     """Input power at which gain falls 1 dB below its small-signal value.
 

@@ -50,6 +50,13 @@ def test_fundamental_needs_enough_periods():
         compression.fundamental(time, np.sin(2 * np.pi * 2.44e9 * time), 2.44e9, 10)
 
 
+@pytest.mark.parametrize("output, emf, expected", [(1.0, 0.2, 20.0), (0.2, 1.0, -7.9588)])
+def test_gain_refers_to_half_the_emf(output, emf, expected):
+    time = np.linspace(0, 20 / 2.44e9, 20 * 64 + 1)
+    tone = np.sin(2 * np.pi * 2.44e9 * time)
+    assert compression.gain_db(time, output * tone, emf * tone, 2.44e9, 10) == pytest.approx(expected, abs=1e-3)
+
+
 def test_emf_of_minus_40_dbm():
     assert compression.available_dbm_to_emf(-40) == pytest.approx(2 * np.sqrt(2 * 50 * 1e-7))
 
