@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import compression
+from measure import compression, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "records"
@@ -74,9 +74,7 @@ def write_configuration(path, project, limits, corners, rows):
         lines += ["", f"[{section}]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in project.get(section, {}).items()]
     lines.append("")
-    for cell in project.get("cell", []):
-        lines += table("cell", [cell])
-    lines += table("corner", corners) + table("bench", project["bench"]) + table("spec", rows)
+    lines += table("cell", project.get("cell", [])) + table("corner", corners) + table("bench", project["bench"]) + table("spec", rows)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
 
@@ -119,10 +117,9 @@ def worst_sample(row, data):
         raise ValueError("a sample is missing")
     if "min" in row and "max" in row:
         return float(data[np.argmax(np.abs(data - (row["min"] + row["max"]) / 2))])
-    if "min" in row:
-        return float(np.min(data))
-    if "max" in row:
-        return float(np.max(data))
+    for sense in ("min", "max"):
+        if sense in row:
+            return figures.worst(data, sense)
     raise ValueError(f"row {row.get('name')} has no limit")
 
 

@@ -89,10 +89,10 @@ class Drawing:
         iterator = instance.cell.begin_shapes_rec(index)
         while not iterator.at_end():
             shape = iterator.shape()
-            boxes.append((instance.dcplx_trans * iterator.dtrans() * shape.dbox).bbox()
-                         if shape.is_box() or shape.is_polygon() or shape.is_path() else None)
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                boxes.append((instance.dcplx_trans * iterator.dtrans() * shape.dbox).bbox())
             iterator.next()
-        return [box for box in boxes if box is not None]
+        return boxes
 
     def cuts(self, lower, upper, x1, y1, x2, y2):
         """An array of cuts between two adjacent layers over a rectangle, with both metals drawn."""
