@@ -1,0 +1,184 @@
+import argparse
+import csv
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+EXTRACTED = "extracted"
+MODEL = "model"
+RTL = "RTL"
+ROUTED = "routed"
+
+# row, parameter, conditions, view
+PARAMETERS = [
+    ("gain", "Voltage gain", "least over 2.4 to 2.4835 GHz", EXTRACTED),
+    ("s11", "Input reflection S11", "greatest over 2.4 to 2.4835 GHz", EXTRACTED),
+    ("nf", "Noise figure", "2.44 GHz, source at 290 K", EXTRACTED),
+    ("p1db", "Input 1 dB compression point", "2.44 GHz, eight levels", EXTRACTED),
+    ("rejection", "Supply rejection at OUT", "least over 100 MHz to 2.5 GHz", EXTRACTED),
+    ("atest", "ATEST current error", "ATEST at 0.9 V, untrimmed", EXTRACTED),
+    ("atest_mismatch", "ATEST current error, mismatch", "20 fixed-seed samples at tt", EXTRACTED),
+    ("power", "Total power", "tt, test bus off", EXTRACTED),
+    ("gain_step", "Gain step, bus off to replica", "2.44 GHz (stretch row)", EXTRACTED),
+    ("detector_gain", "Gain estimate error from the detector", "-40 dBm tone (stretch row)", EXTRACTED),
+    ("function", "Whole-circuit gain", "from the supply ramp, every TEST code", EXTRACTED),
+    ("startup", "Start-up time", "after the 1 us supply ramp", EXTRACTED),
+    ("startup_zero", "Start-up time", "from a forced zero-current state", EXTRACTED),
+    ("stability", "Stability factor mu", "least over 10 MHz to 20 GHz", EXTRACTED),
+    ("beta_loop", "Beta multiplier loop gain", "1 kHz", EXTRACTED),
+    ("replica_loop", "Diode replica phase margin", "loop opened at the replica's gate", EXTRACTED),
+    ("model_gain", "Model gain error", "2.44 GHz, fitted at the same corner", MODEL),
+    ("model_gain_least", "Model voltage gain", "least over 2.4 to 2.4835 GHz", MODEL),
+    ("model_s11", "Model S11", "greatest over 2.4 to 2.4835 GHz", MODEL),
+    ("model_nf", "Model noise figure", "2.44 GHz", MODEL),
+    ("model_p1db", "Model input P1dB", "2.44 GHz", MODEL),
+    ("logic", "Decoder check failures", "Icarus, every code sequence and power-on", RTL),
+    ("flow_drc", "Decoder routed DRC violations", "sky130hd", ROUTED),
+    ("flow_slack", "Decoder worst slack", "slow and fast corners, 5% derate", ROUTED),
+]
+
+DRAWN = ["lna_core", "bias_mirror", "rail_filter"]
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def read_values(path):
+    """Rows of a signoff values.csv as {row: {where: value}}."""
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    found = {}
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise RunError(f"{path} has no row, where and value columns")
+        for entry in reader:
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise RunError(f"{path}: row {entry.get('row')} at {entry.get('where')} has no number") from None
+            found.setdefault(entry["row"], {})[entry["where"]] = value
+    return found
+
+
+def spread(values):
+    """Min, typical and max of one row: corners give their least, tt and greatest; samples their least, mean and greatest."""
+    samples = [value for where, value in values.items() if " sample " in where]
+    if samples:
+        return min(samples), float(np.mean(samples)), max(samples), len(samples)
+    corners = [values[corner] for corner in CORNERS if corner in values]
+    if not corners:
+        raise RunError(f"no corner in {sorted(values)}")
+    if len(corners) == 1:
+        return None, corners[0], None, 1
+    return min(corners), values.get("tt"), max(corners), len(corners)
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value != 0 and abs(value) < 0.01:
+        return f"{value:.2g}"
+    return f"{value:.4g}" if abs(value) < 100 else f"{value:.1f}"
+
+
+def limit(row):
+    parts = ([f"at least {row['min']:g}"] if "min" in row else []) + ([f"at most {row['max']:g}"] if "max" in row else [])
+    return ", ".join(parts)
+
+
+def commit_of(run):
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RunError(f"{run} is not a clone: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def rows_of_project():
+    project = tomllib.loads((ROOT / "signoff/lna.toml").read_text())
+    limits = tomllib.loads((ROOT / "signoff/lna.limits.toml").read_text())
+    return {row["name"]: row for row in limits["spec"] + project.get("spec", [])}
+
+
+def report(run, config):
+    path = run / "build" / "signoff" / config / "report.json"
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    return json.loads(path.read_text())
+
+
+def list_table(title, header, body):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for cells in [header] + body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def parameters_page(run):
+    commit = commit_of(run)
+    rows = rows_of_project()
+    values = read_values(run / "build" / "signoff" / "lna" / "spec" / "values.csv")
+    verdict = report(run, "lna")["verdict"]
+
+    body, corner_body, missing = [], [], []
+    for name, parameter, conditions, view in PARAMETERS:
+        row = rows.get(name)
+        if row is None or name not in values:
+            missing.append(name)
+            continue
+        low, typical, high, count = spread(values[name])
+        body.append([parameter, conditions, number(low), number(typical), number(high), row.get("unit", ""), view, limit(row)])
+        if count > 1 and " sample " not in next(iter(values[name])):
+            corner_body.append([parameter] + [number(values[name].get(corner)) for corner in CORNERS] + [row.get("unit", "")])
+
+    cells = []
+    for cell in DRAWN:
+        found = report(run, cell)
+        area = found["figures"].get(f"{cell}.area_um2")
+        wiring = found["figures"].get(f"{cell}.wiring_fF")
+        if area is None:
+            raise RunError(f"the report of {cell} has no area")
+        cells.append([cell, f"{area:.1f}", number(wiring), found["verdict"]])
+
+    lines = [
+        "This page is generated by ``python3 -m benches.datasheet`` from the sign-off runs that .ci/run made "
+        f"on a clean clone of commit {commit}, and is not edited by hand. ``signoff run signoff/lna.toml`` ended {verdict}. "
+        "Extracted figures simulate lna_core, bias_mirror and rail_filter from their extracted layouts and the other "
+        "cells from their schematics, with junction areas and wire loads; signoff's own tables mark them as schematic "
+        "because not every listed cell is drawn. Model figures come from the Verilog-A model fitted in the same run. "
+        "Min and Max are the extremes over the corners (or the samples), and Typ is the tt corner (or the mean of the samples).",
+        "",
+    ]
+    lines += list_table("Key parameters", ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "View", "Limit"], body)
+    lines += list_table("Parameters per corner", ["Parameter"] + CORNERS + ["Unit"], corner_body)
+    lines += list_table("Drawn cells", ["Cell", "Area (um2)", "Extracted wiring (fF)", "Verdict"], cells)
+    if missing:
+        lines += ["The run gave no value for: " + ", ".join(missing) + ".", ""]
+    return lines, missing
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, help="the clone in which .ci/run ran")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet_parameters.rst")
+    arguments = parser.parse_args()
+    try:
+        lines, missing = parameters_page(arguments.run.resolve())
+    except RunError as error:
+        sys.exit(f"no parameters page: {error}")
+    arguments.out.write_text("\n".join(lines) + "\n")
+    print(f"{arguments.out} written" + (f", {len(missing)} rows without a value" if missing else ""))
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

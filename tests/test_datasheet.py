@@ -1,0 +1,41 @@
+import pytest
+
+from benches import datasheet
+
+
+def write(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_values_read_back(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\ngain,tt,20.5,dB,schematic\ngain,ss_hot,19.25,dB,schematic\n")
+    assert datasheet.read_values(path) == {"gain": {"tt": 20.5, "ss_hot": 19.25}}
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_values(tmp_path / "values.csv")
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_values(write(tmp_path, "row,where,value\ngain,tt,\n"))
+    with pytest.raises(datasheet.RunError):
+        datasheet.read_values(write(tmp_path, "name;value\ngain;20\n"))
+
+
+@pytest.mark.parametrize("order", [["tt", "ss_hot", "ff_cold"], ["ff_cold", "ss_hot", "tt"]])
+def test_corner_spread_in_both_orders(order):
+    given = {"tt": 20.0, "ss_hot": 18.5, "ff_cold": 22.0}
+    assert datasheet.spread({corner: given[corner] for corner in order}) == (18.5, 20.0, 22.0, 3)
+
+
+@pytest.mark.parametrize("data", [[-4.0, 1.0, 6.0], [6.0, 1.0, -4.0]])
+def test_sample_spread_takes_the_mean_as_typical(data):
+    values = {f"tt sample {index + 1}": value for index, value in enumerate(data)}
+    assert datasheet.spread(values) == (-4.0, 1.0, 6.0, 3)
+
+
+def test_a_lone_corner_has_no_spread():
+    assert datasheet.spread({"tt": 1.7}) == (None, 1.7, None, 1)
+    with pytest.raises(datasheet.RunError):
+        datasheet.spread({"slow_hot": 1.0})
