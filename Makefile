@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: all deps sim layout test pytest signoff pending crossings mismatch settling pictures clean
+.PHONY: all deps sim layout test pytest signoff pending crossings mismatch settling pictures curves clean
 
 all: test
 
@@ -49,6 +49,10 @@ settling: deps layout
 
 pictures: deps layout
 	python3 layout/pictures.py
+
+# datasheet curves outside CI, with MODEL=folder for the model's CSV files
+curves: deps layout
+	python3 -m benches.curves $(if $(MODEL),--model $(MODEL))
 
 clean:
 	rm -rf build

@@ -33,13 +33,7 @@ def gain_db(time, output, emf, frequency, periods):
     return 20 * np.log10(fundamental(time, output, frequency, periods) / (fundamental(time, emf, frequency, periods) / 2))
 
 
-def input_p1db(input_dbm, output_peak):
-    """Input power at which gain falls 1 dB below its small-signal value.
-
-    The small-signal gain is the gain extrapolated to zero input from the two lowest levels, because the
-    lowest level itself is already a little compressed. For a cubic the gain ratio is 1 - k P, so both the
-    extrapolation and the interpolation of k between the bracketing levels are exact there.
-    """
+def _levels(input_dbm, output_peak):
     input_dbm = np.asarray(input_dbm, dtype=float)
     output_peak = np.asarray(output_peak, dtype=float)
     if input_dbm.shape != output_peak.shape or input_dbm.size < 3:
@@ -48,9 +42,31 @@ def input_p1db(input_dbm, output_peak):
         raise CompressionError("input levels must rise")
     if np.any(~np.isfinite(output_peak)) or np.any(output_peak <= 0):
         raise CompressionError("an output amplitude is missing or not positive")
+    return input_dbm, output_peak
+
+
+def small_signal_gain(input_dbm, output_peak):
+    """Output peak per square root of available milliwatt, extrapolated to zero input from the two lowest levels.
+
+    The lowest level itself is already a little compressed. For a cubic the gain ratio is 1 - k P, so the
+    extrapolation is exact there.
+    """
+    input_dbm, output_peak = _levels(input_dbm, output_peak)
     power = 10 ** (input_dbm / 10)
     gain = output_peak / np.sqrt(power)
-    small_signal = (gain[0] * power[1] - gain[1] * power[0]) / (power[1] - power[0])
+    return float((gain[0] * power[1] - gain[1] * power[0]) / (power[1] - power[0]))
+
+
+def input_p1db(input_dbm, output_peak):
+    """Input power at which gain falls 1 dB below its small-signal value.
+
+    The small-signal gain is that of small_signal_gain. For a cubic the interpolation of k between the
+    bracketing levels is exact too.
+    """
+    input_dbm, output_peak = _levels(input_dbm, output_peak)
+    power = 10 ** (input_dbm / 10)
+    gain = output_peak / np.sqrt(power)
+    small_signal = small_signal_gain(input_dbm, output_peak)
     drop = 20 * np.log10(small_signal / gain)
     beyond = np.nonzero(drop >= 1)[0]
     if beyond.size == 0:
