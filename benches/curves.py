@@ -54,8 +54,8 @@ DECKS = {
     "curve_ac": ("ac.sp", [
         (".ac lin 35 2.4e9 2.4835e9", [".ac lin 321 1e9 5e9"]),
         after("let s11 = db((zin-50)/(zin+50))", "write curve_ac.raw gain s11"),
-        ("meas ac gain_min_db min gain", []),
-        ("meas ac s11_max_db max s11", []),
+        ("meas ac gain_min_db min gain", ["meas ac gain_2g44_db find gain at=2.44e9"]),
+        ("meas ac s11_max_db max s11", ["meas ac s11_2g44_db find s11 at=2.44e9"]),
     ]),
     "curve_noise": ("noise.sp", [
         keep("noise v(pad) vpad lin 1 2.44e9 2.44e9"),
