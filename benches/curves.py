@@ -426,7 +426,7 @@ def replica_plot(rows, errors, run_text):
                   label=f"{corner}, mean {np.mean(data):.2f} %, sigma {np.std(data, ddof=1):.2f} %")
     axis.axvline(low, color="0.2", linestyle="--", linewidth=1, label=f"limits {low:g} % and {high:g} %")
     axis.axvline(high, color="0.2", linestyle="--", linewidth=1)
-    axis.set_xlabel("ATEST current against a tenth of M1's current (%)")
+    axis.set_xlabel("ATEST current error against a tenth of M1's current (%)")
     axis.set_ylabel("Samples per 1 % bin")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=6.5, loc="upper left")
@@ -546,7 +546,8 @@ def main():
             (supply_plot(rows, run_text), f"Rejection of VDD ripple at OUT, 100 MHz to 2.5 GHz, at every corner ({label})."),
             (startup_plot(rows, run_text, vdd),
              "Supply current and the drop over Rload, which follows M1's current, during the supply ramp and the restart "
-             f"after the forced zero-current state, at tt and ss_cold ({label})."),
+             f"after the forced zero-current state, at tt and ss_cold ({label}). From 12 to 15 us the supply current "
+             "includes that of the bench's hold switch, which pulls PB to VDD."),
             (replica_plot(rows, errors, mismatch_text),
              f"ATEST current error of the {samples}-sample mismatch record at tt and ss_cold "
              f"({'extracted' if mismatch_view[0] else 'schematic'})."),
