@@ -6,7 +6,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: all deps sim layout test pytest signoff pending crossings mismatch settling pictures clean
+.PHONY: all deps sim layout flow test pytest signoff pending crossings mismatch settling pictures clean
 
 all: test
 
@@ -16,21 +16,31 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 deps: $(VENV)/ready
-	@for tool in ngspice signoff magic netgen klayout; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+	@for tool in ngspice signoff magic netgen klayout iverilog vvp openroad yosys; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME has no OpenROAD flow"; exit 1; }
 
-sim: deps layout
+sim: deps layout flow
 	signoff sim signoff/lna.toml system --corner tt
 
 layout: deps
 	python3 layout/draw.py
+
+# routed decoder, rebuilt when the RTL, the flow or the list of extracted kit cells changes
+FLOW_NETLIST := build/flow/test_decoder.spice
+FLOW_SOURCES := rtl/test_decoder.sv flow/config.mk flow/test_decoder.sdc flow/run.sh flow/cdl.tcl flow/netlist.py signoff/lna.toml
+
+flow: deps $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): $(FLOW_SOURCES) | deps
+	flow/run.sh
 
 test: pytest signoff pending
 
 pytest: deps
 	python3 -m pytest -q
 
-signoff: deps layout
+signoff: deps layout flow
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -38,13 +48,13 @@ pending:
 	@cat signoff/pending
 
 # records outside CI, written into doc/
-crossings: deps layout
+crossings: deps layout flow
 	python3 -m benches.records crossings -j $(JOBS)
 
-mismatch: deps layout
+mismatch: deps layout flow
 	python3 -m benches.records mismatch -j 8
 
-settling: deps layout
+settling: deps layout flow
 	python3 -m benches.records settling -j 5
 
 pictures: deps layout

@@ -81,9 +81,21 @@ def open_loop(netlist, cell, gate, drains, sources):
 
 
 def top_level():
-    """coexist_lna without its includes, since the cells come from the sign-off netlist."""
-    text = (ROOT / "cells/coexist_lna.spice").read_text()
-    return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
+    """coexist_lna without the includes of its own cells, since those come from the sign-off netlist.
+
+    The routed decoder is built outside cells/ and is no listed cell, so its include stays, by absolute path.
+    """
+    folder = ROOT / "cells"
+    lines = []
+    for line in (folder / "coexist_lna.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            path = (folder / words[1].strip('"')).resolve()
+            if path.parent == folder:
+                continue
+            line = f".include {path}"
+        lines.append(line + "\n")
+    return "".join(lines)
 
 
 def unity_crossing(frequency, gain):

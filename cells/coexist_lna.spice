@@ -4,7 +4,9 @@
 .include rail_filter.spice
 .include detector.spice
 .include test_bus.spice
-.include test_decoder.spice
+
+* routed decoder, written by flow/run.sh
+.include ../build/flow/test_decoder.spice
 
 .subckt coexist_lna VDD VSS RFIN OUT TEST1 TEST0 ATEST
 

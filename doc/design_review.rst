@@ -125,12 +125,12 @@ Findings on the plan's layout, logic and model
      - The flow's decoder netlist has no junction areas or wire loads.
      - moderate
      - Kit cells from their own layout, or junction areas from the generator, and wire capacitance from the flow's SPEF.
-     - Not built yet, listed as pending (decoder_rtl).
+     - Every kit cell of the routed decoder is listed with ``parasitics = "c"`` and extracted from the kit's layout, and flow/netlist.py adds each routed net's SPEF capacitance and stops the build on an unlisted kit cell. The testbus, power and system benches at tt and the system bench at ss_cold were run with it (``signoff sim``), with every row met.
    * - R14
      - A committed decoder netlist can go stale after an RTL change.
      - moderate
      - The benches read the built netlist, or a [[rebuilt]] entry holds the committed copy.
-     - Not built yet, listed as pending (decoder_rtl).
+     - cells/coexist_lna.spice includes build/flow/test_decoder.spice, which ``make flow`` rebuilds whenever the RTL, the flow files or signoff/lna.toml change. No copy is committed.
    * - R15
      - A source resistor bypassed at RF gives a negative input resistance of about -33 ohm.
      - moderate

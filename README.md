@@ -2,7 +2,7 @@
 
 coexist-lna is the 2.4 GHz IEEE 802.15.4 receive LNA of a low-power radio SoC on SKY130. It is a single-inductor cascode that drives the gates of the following mixer with at least 12 dB of voltage gain from about 0.9 mA, on the 1.8 V rail that it shares with the baseband logic. The only inductor is the off-core gate inductor (Q = 8), which resonates M1's input capacitance and supplies most of the real part of the match. A res_high_po load sets the gain, and a constant-gm reference with the same resistor type holds gm times Rload over process and temperature. A load-rail filter keeps the logic's ripple off the drain load, an envelope detector reads the output level, and an analog test bus brings a 1:10 replica of M1's current or the detector's voltage out to one pin.
 
-Every block is a hand-written SPICE subcircuit on the sky130A PDK. The core, the bias mirror and the rail filter are drawn by a klayout.db script from Magic's own device generators, are clean in KLayout and Magic DRC, match their schematics in netgen LVS, and are simulated from their capacitance-only extractions in every bench. The bias reference, the detector, the test bus and the test decoder stay schematic, with junction areas and estimated wire loads.
+Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The core, the bias mirror and the rail filter are drawn by a klayout.db script from Magic's own device generators, are clean in KLayout and Magic DRC, match their schematics in netgen LVS, and are simulated from their capacitance-only extractions in every bench. The bias reference, the detector and the test bus stay schematic, with junction areas and estimated wire loads. The test decoder is SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and every bench simulates its routed netlist of sky130_fd_sc_hd cells, with the cells extracted from the kit's layout and the routed wires' capacitance from the flow's SPEF (doc/test_decoder.rst).
 
 ```
                    off core                 coexist_lna
@@ -87,28 +87,31 @@ The three cells take 0.093 mm2 together. The areas come from the lvs check of ea
 | rail_filter | res_generic_po series resistor and cap_mim_m3_1 shunt capacitors | drawn |
 | detector | square-law NMOS rectifier AC-coupled from OUT, with an RC hold | schematic |
 | test_bus | two low-threshold transmission gates, REP and DET to ATEST | schematic |
-| test_decoder | static CMOS decode of TEST[1:0], hand-written transistors | schematic |
+| test_decoder | static decode of TEST[1:0] in SystemVerilog, routed on sky130hd | routed netlist, kit cells extracted |
 | coexist_lna | top level, wires the cells above | schematic |
 
 ## Use
 
 ```
 make sim        # the whole circuit at typical, from the supply ramp through every TEST code
-make test       # pytest of the measurement code, the layout, then signoff run on each configuration in signoff/
+make test       # pytest of the measurement code, the layout and the decoder flow, then signoff run on each configuration in signoff/
 make layout     # build/gds/lna_core.gds, bias_mirror.gds and rail_filter.gds from layout/draw.py
+make flow       # the decoder through OpenROAD, and its routed netlist build/flow/test_decoder.spice
 make crossings  # records outside CI, written into doc/
 make mismatch
 make settling
 make pictures
 ```
 
-The targets build a Python environment in build/venv from requirements.txt on first use. They need ngspice, Magic, netgen, KLayout, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the design machines. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints at the end.
+The targets build a Python environment in build/venv from requirements.txt on first use. They need ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the design machines. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints at the end.
 
 | folder | contents |
 |---|---|
-| cells | one subcircuit per block, and the top level |
+| cells | one subcircuit per analog block, and the top level |
+| rtl | the test decoder and its Icarus testbench |
+| flow | the decoder's OpenROAD configuration, its SDC, the flow and timing scripts, and the netlist generator |
 | layout | the layout script, its device list for Magic's generators, one drawing module per drawn cell, and the picture script |
-| benches | ngspice testbenches, the common harness, the loop and record commands, and the post-processing of the compression, stability and system benches |
+| benches | ngspice testbenches, the common harness, the loop, logic, flow and record commands, and the post-processing of the compression, stability and system benches |
 | measure | Python measurement code for raw files, reflection, stability and compression |
 | tests | pytest cases of the measurement code, their inputs, and the planted faults |
 | signoff | sign-off configurations, the specification's limits and the pending list |
