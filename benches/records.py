@@ -1,14 +1,18 @@
 import argparse
 import csv
+import json
+import os
 import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from measure import compression, figures
+from benches import model
+from measure import compression, figures, rawfile, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "records"
@@ -36,6 +40,26 @@ MISMATCH_ROWS = [
 # one level of the compression bench held for 1.5 us at the corner of least headroom
 SETTLING_CORNER = "ss_hot"
 SETTLING_LEVELS = [-40, -32, -22, -19, -16]
+
+# the fitted model alone: a wide sweep, two tones one 200 ns beat apart after 20 ns to settle,
+# P1dB across the band and a compression curve at the band's centre
+MODEL_SWEEP = (1e9, 5e9, 401)
+TWO_TONE_HZ = (2.44e9, 2.445e9)
+TWO_TONE_DBM = [-40, -36, -32, -28]
+TWO_TONE_WINDOW = 200e-9
+TWO_TONE_SETTLE = 20e-9
+P1DB_HZ = [2.4e9, 2.42e9, 2.44e9, 2.46e9, 2.4835e9]
+CURVE_DBM = list(range(-40, -9, 2))
+
+# the model bench's figures, each with the row that holds it and the transistors' figure beside it
+MODEL_FIGURES = [
+    ("gain at 2.44 GHz", "gain_error_db", None, "core_gain_centre_db", None),
+    ("least gain over the band", "gain_min_db", "model_gain_least", "core_gain_min_db", "gain"),
+    ("greatest S11 over the band", "s11_max_db", "model_s11", "core_s11_max_db", "s11"),
+    ("NF at 2.44 GHz", "nf_db", "model_nf", "core_nf_db", "nf"),
+    ("input P1dB at 2.44 GHz", "p1db_dbm", "model_p1db", "core_p1db_dbm", "p1db"),
+    ("least supply rejection", "rejection_min_db", "rejection", "core_rejection_min_db", "rejection"),
+]
 
 
 def configuration():
@@ -84,8 +108,9 @@ def plain_row(row, **changes):
     return {**kept, **changes}
 
 
-def simulate(config, benches, out, jobs):
+def simulate(config, benches, out, jobs, corner=None):
     command = ["signoff", "sim", str(config), *benches, "-j", str(jobs), "--out", str(out)]
+    command += ["--corner", corner] if corner else []
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
     (out / "sim.log").write_text(done.stdout + done.stderr)
@@ -100,10 +125,11 @@ def values(out):
         return list(csv.DictReader(handle))
 
 
-def revision():
+def revision(folders=("cells", "benches", "layout")):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "layout"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return commit + (" with uncommitted changes to the cells, benches or layout" if dirty else "")
+    dirty = subprocess.run(["git", "status", "--porcelain", *folders], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    named = ", ".join(folders[:-1]) + " or " + folders[-1] if len(folders) > 1 else folders[0]
+    return commit + (f" with uncommitted changes to the {named}" if dirty else "")
 
 
 def meets(row, value):
@@ -337,12 +363,236 @@ def settling(jobs):
     return 1 if done.returncode not in (0, 1) else 0
 
 
+def model_alone(run, parameters, settings, folder):
+    """The fitted model alone in the harness: gain and S11 over a wide sweep, two tones, P1dB across the band and a curve."""
+    environment = {**os.environ, "SPICE_USERINIT_DIR": str(settings)}
+    dut = model.fitted(parameters, header=run / "header.spice")
+    source = "Vrf emf 0 dc 0 sin(0 {emf_peak} {fc})"
+    transient = ".tran 3.2e-12 8.197e-9 0 3.2e-12"
+    levels = "foreach dbm " + " ".join(str(level) for level in model.LEVELS_DBM)
+
+    def run_deck(name, deck, changes):
+        model.simulate(folder / name, dut, [deck], {deck: changes}, environment)
+        return folder / name
+
+    start, stop, points = MODEL_SWEEP
+    swept = run_deck("sweep", "ac", [(".ac lin 35 2.4e9 2.4835e9", [f".ac lin {points} {start:g} {stop:g}"]),
+                                     ("run", ["run", "write sweep.raw v(out) v(a) i(vrf)"])])
+    plot = model.read(swept / "sweep.raw", "AC Analysis", ["frequency", "v(out)", "v(a)", "i(vrf)"])
+    sweep = {"frequency_hz": np.real(plot["frequency"]), "gain_db": 20 * np.log10(np.abs(plot["v(out)"])),
+             "s11_db": 20 * np.log10(np.abs(rf.reflection(plot["v(a)"] / -plot["i(vrf)"])))}
+
+    # the second tone's source sits in series with the first, so v(emf) carries both
+    first, second = TWO_TONE_HZ
+    end = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    tones = run_deck("two_tone", "compression", [
+        (source, ["Vrf emf second dc 0 sin(0 {emf_peak} {fc})", f"Vsecond second 0 dc 0 sin(0 {{emf_peak}} {second:.6g})"]),
+        (transient, [f".tran 3.2e-12 {end:.6g} {TWO_TONE_SETTLE - 1e-9:.6g} 3.2e-12"]),
+        (levels, ["foreach dbm " + " ".join(str(level) for level in TWO_TONE_DBM)]),
+    ])
+    products = {"fundamental": [], "third": []}
+    for index, level in enumerate(TWO_TONE_DBM):
+        plot = model.read(tones / f"compression_{index}.raw", "Transient Analysis", ["time", "v(out)", "v(emf)"])
+
+        def amplitude(vector, frequency):
+            return compression.fundamental(plot["time"], plot[vector], frequency, round(TWO_TONE_WINDOW * frequency))
+
+        for frequency in TWO_TONE_HZ:
+            if abs(amplitude("v(emf)", frequency) / compression.available_dbm_to_emf(level) - 1) > 0.01:
+                raise model.BenchError(f"two-tone level {level} dBm: the source tone at {frequency:.6g} Hz is wrong")
+        products["fundamental"].append(np.mean(compression.power_dbm([amplitude("v(out)", first), amplitude("v(out)", second)])))
+        products["third"].append(np.mean(compression.power_dbm([amplitude("v(out)", 2 * first - second),
+                                                                amplitude("v(out)", 2 * second - first)])))
+    intercept, rise, steep = compression.third_order_intercept(TWO_TONE_DBM, products["fundamental"], products["third"])
+
+    across = {}
+    for frequency in P1DB_HZ:
+        step = 1 / (128 * frequency)
+        levelled = run_deck(f"p1db_{frequency / 1e6:.1f}_mhz", "compression", [
+            (source, [f"Vrf emf 0 dc 0 sin(0 {{emf_peak}} {frequency:.6g})"]),
+            (transient, [f".tran {step:.6g} {20 / frequency:.6g} 0 {step:.6g}"]),
+        ])
+        peaks, _, _ = model.compression_levels(levelled, frequency)
+        across[frequency] = model.p1db(peaks)
+
+    curve = run_deck("curve", "compression", [(levels, ["foreach dbm " + " ".join(str(level) for level in CURVE_DBM)])])
+    peaks, _, _ = model.compression_levels(curve, model.FREQUENCY, CURVE_DBM)
+    return {"sweep": sweep, "iip3_dbm": intercept, "fundamental_slope": rise, "third_slope": steep,
+            "products": products, "p1db_dbm": across, "curve_dbm": compression.power_dbm(peaks)}
+
+
+def write_curves(folder, corner, alone):
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{corner}_gain.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", "gain_db", "s11_db"])
+        for row in zip(*(alone["sweep"][key] for key in ("frequency_hz", "gain_db", "s11_db"))):
+            writer.writerow([f"{row[0]:.6g}", f"{row[1]:.5f}", f"{row[2]:.5f}"])
+    with open(folder / f"{corner}_compression.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["input_dbm", "output_dbm"])
+        for level, output in zip(CURVE_DBM, alone["curve_dbm"]):
+            writer.writerow([level, f"{output:.5f}"])
+
+
+def cpu_seconds(log):
+    match = re.search(r"^note: ([\d.]+) s of CPU", log, re.MULTILINE)
+    return float(match.group(1)) if match else None
+
+
+def list_table(title, header, body):
+    lines = ["", f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + body:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def marked(value, row, digits=4):
+    if value is None:
+        return "no value"
+    text = f"{value:.{digits}g}"
+    return text if row is None or meets(row, value) else text + " (unmet)"
+
+
+def model_records(jobs):
+    project, limits, rows = configuration()
+    corners = [corner["name"] for corner in limits["corner"]]
+    out = BUILD / "model"
+    config = Path("signoff/lna.toml")
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
+        runs = dict(zip(corners, pool.map(lambda corner: simulate(config, ["model"], out / corner, 1, corner), corners)))
+
+    fits, records, problems = {}, {}, []
+    for corner in corners:
+        command, done = runs[corner]
+        run = out / corner / "spec" / "model" / corner
+        if not (run / "model.json").exists():
+            problems += failures(done.stdout, corner) or [f"model {corner}: the bench left no model.json; see {out / corner / 'sim.log'}"]
+            continue
+        fits[corner] = json.loads((run / "model.json").read_text())
+        fits[corner]["cpu_s"] = cpu_seconds((run / "command.log").read_text())
+        try:
+            records[corner] = model_alone(run, fits[corner]["parameters"], out / corner / "spice", out / corner / "alone")
+        except (model.BenchError, compression.CompressionError, rawfile.RawFileError, OSError) as error:
+            problems.append(f"model alone {corner}: {error}")
+            continue
+        write_curves(out / "curves", corner, records[corner])
+
+    lines = [
+        "Model records",
+        "=============",
+        "",
+        "This page is generated by ``make model-records`` (benches/records.py) and is not edited by hand. "
+        f"It holds ``signoff sim signoff/lna.toml model --corner CORNER`` at each corner, run on commit "
+        f"{revision(('cells', 'benches', 'layout', 'model', 'measure'))}, outside CI, followed by runs of the fitted "
+        f"model alone in the same harness. {netlists(project)} The model bench fits model/lna.va to the transistors "
+        "at its own corner and then runs the fitted model through the ac, noise, compression and supply decks. "
+        "Figures marked model are the fitted model's, and figures marked extracted are the transistors' in the same "
+        "run. A figure outside the specification's limit is marked unmet.",
+        "",
+        "Model against the transistors",
+        "-----------------------------",
+        "",
+        "The gain error at 2.44 GHz is the model's gain less the transistors' and is held within 1 dB. Every other "
+        "model figure is held to the specification's limit of the same quantity.",
+    ]
+    header = ["Figure", "Limit"] + [f"{corner} {kind}" for corner in corners for kind in ("model", "extracted")]
+    body = []
+    for title, figure, row_name, core_figure, core_row in MODEL_FIGURES:
+        row = rows.get(row_name) if row_name else None
+        cells = []
+        for corner in corners:
+            found = fits.get(corner, {}).get("figures", {})
+            value = found.get(figure)
+            if figure == "gain_error_db" and value is not None:
+                value = found["core_gain_centre_db"] + value
+            cells += [marked(value, row), marked(found.get(core_figure), rows.get(core_row) if core_row else None)]
+        body.append([title + (" (dB)" if "dbm" not in figure else " (dBm)"), limit_text(row) if row else ""] + cells)
+    error_row = rows["model_gain"]
+    body.append(["gain error, model less extracted (dB)", limit_text(error_row)]
+                + [cell for corner in corners for cell in (marked(fits.get(corner, {}).get("figures", {}).get("gain_error_db"),
+                                                                  error_row, 3), "")])
+    lines += list_table("Model bench", header, body)
+
+    lines += ["", "Fitted parameters", "-----------------", "",
+              "The parameters are those of model/lna.va, printed by the model bench at each corner."]
+    body = []
+    for name, (_, scale, unit) in model.PARAMETERS.items():
+        values = [f"{scale * fits[corner]['parameters'][name]:.5g}" if corner in fits else "no value" for corner in corners]
+        body.append([f"{name} ({unit})"] + values)
+    lines += list_table("Parameters", ["Parameter"] + corners, body)
+
+    lines += ["", "Compression at 2.44 GHz", "-----------------------", "",
+              "Output power is the peak of the fundamental at OUT, the mixer gate, expressed as power into 50 ohm "
+              "(10 log10(v\\ :sup:`2` / (2 x 50 ohm) / 1 mW)). The transistors' and the model's figures are the "
+              "eight levels of the compression deck, and build/records/model/curves/CORNER_compression.csv holds "
+              "the model's curve from -40 to -10 dBm in the same reference."]
+    body = []
+    for index, level in enumerate(model.LEVELS_DBM):
+        cells = []
+        for corner in corners:
+            levels = fits.get(corner, {}).get("compression")
+            cells += [f"{compression.power_dbm(levels[key][index]):.3f}" if levels else "no value"
+                      for key in ("model_peak_v", "core_peak_v")]
+        body.append([str(level)] + cells)
+    lines += list_table("Output power (dBm)", ["Input (dBm)"] + header[2:], body)
+
+    lines += ["", "Model alone", "-----------", "",
+              "These figures come from the fitted model alone, with no transistor run beside them. Its input and "
+              "output are fitted over 2.4 to 2.4835 GHz, so gain and S11 away from the band are the model's own "
+              "extrapolation. The two tones sit at 2.44 and 2.445 GHz, each at the input level given, and the "
+              "intercept is extrapolated from lines of slope 1 and 3 through the mean of the two fundamentals and "
+              "of the two third-order products, analysed over one 200 ns beat after 20 ns. P1dB across the band "
+              "takes the compression deck's eight levels at each frequency. The curves are in "
+              "build/records/model/curves/CORNER_gain.csv."]
+    body = []
+
+    def per_corner(text):
+        return [text(records[corner]) if corner in records else "no value" for corner in corners]
+
+    def at_frequency(alone, frequency):
+        return np.interp(frequency, alone["sweep"]["frequency_hz"], alone["sweep"]["gain_db"])
+
+    def peak(alone):
+        index = int(np.argmax(alone["sweep"]["gain_db"]))
+        return f"{alone['sweep']['gain_db'][index]:.2f} at {alone['sweep']['frequency_hz'][index] / 1e9:.2f} GHz"
+
+    def matched(alone):
+        inside = alone["sweep"]["frequency_hz"][alone["sweep"]["s11_db"] <= rows["s11"]["max"]]
+        return f"{inside[0] / 1e9:.2f} to {inside[-1] / 1e9:.2f} GHz" if inside.size else "nowhere"
+
+    body.append(["gain at 1 GHz (dB)"] + per_corner(lambda alone: f"{at_frequency(alone, 1e9):.2f}"))
+    body.append(["greatest gain (dB)"] + per_corner(peak))
+    body.append(["gain at 5 GHz (dB)"] + per_corner(lambda alone: f"{at_frequency(alone, 5e9):.2f}"))
+    body.append([f"S11 at most {rows['s11']['max']:g} dB"] + per_corner(matched))
+    body.append(["two-tone IIP3 (dBm)"] + per_corner(lambda alone: f"{alone['iip3_dbm']:.2f}"))
+    body.append(["slopes of fundamental and third-order product"]
+                + per_corner(lambda alone: f"{alone['fundamental_slope']:.3f} and {alone['third_slope']:.3f}"))
+    for frequency in P1DB_HZ:
+        body.append([f"P1dB at {frequency / 1e9:.4g} GHz (dBm)"]
+                    + per_corner(lambda alone: marked(alone["p1db_dbm"][frequency], rows["p1db"])))
+    lines += list_table("Fitted model alone", ["Figure"] + corners, body)
+
+    cpu = [f"{fits[corner]['cpu_s']:.1f}" if corner in fits and fits[corner]["cpu_s"] is not None else "no value"
+           for corner in corners]
+    lines += ["", f"The model bench took {', '.join(f'{value} s' for value in cpu)} of CPU at {words(corners)}, "
+              "in its simulations and fits, by its own count."]
+    unmet = sum(line.endswith("(unmet)") for line in lines)
+    lines += ["", f"{unmet} figures are outside their limits and {len(corners) - len(records)} corners gave no record."]
+    if problems:
+        lines += ["", "The runs that gave no record printed:", ""] + [f"- ``{line.strip()}``" for line in problems]
+    (ROOT / "doc" / "model_records.rst").write_text("\n".join(lines) + "\n")
+    print(f"doc/model_records.rst: {unmet} unmet, {len(corners) - len(records)} corners without a record")
+    return 1 if problems or any(done.returncode not in (0, 1) for _, done in runs.values()) else 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["crossings", "mismatch", "settling"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "settling", "model"])
     parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args()
-    sys.exit({"crossings": crossings, "mismatch": mismatch, "settling": settling}[arguments.record](arguments.jobs))
+    records = {"crossings": crossings, "mismatch": mismatch, "settling": settling, "model": model_records}
+    sys.exit(records[arguments.record](arguments.jobs))
 
 
 if __name__ == "__main__":

@@ -11,8 +11,8 @@ def available_dbm_to_emf(power_dbm, resistance=50.0):
     return 2 * np.sqrt(2 * resistance * 1e-3 * 10 ** (np.asarray(power_dbm) / 10))
 
 
-def fundamental(time, signal, frequency, periods):
-    """Peak amplitude at frequency over the last whole periods of a sampled waveform."""
+def _last_periods(time, signal, frequency, periods):
+    """The waveform resampled evenly over its last whole periods, 64 points a period."""
     time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
         raise CompressionError("time and signal differ in length or are empty")
@@ -21,11 +21,20 @@ def fundamental(time, signal, frequency, periods):
     start = time[-1] - periods / frequency
     if start < time[0]:
         raise CompressionError(f"the record is shorter than {periods} periods")
-    samples = 64 * periods
-    grid = np.linspace(start, time[-1], samples, endpoint=False)
-    values = np.interp(grid, time, signal)
+    grid = np.linspace(start, time[-1], 64 * periods, endpoint=False)
+    return grid, np.interp(grid, time, signal)
+
+
+def fundamental(time, signal, frequency, periods):
+    """Peak amplitude at frequency over the last whole periods of a sampled waveform."""
+    grid, values = _last_periods(time, signal, frequency, periods)
     phase = np.exp(-2j * np.pi * frequency * grid)
     return 2 * abs(np.mean(values * phase))
+
+
+def mean_level(time, signal, frequency, periods):
+    """Mean of a sampled waveform over its last whole periods."""
+    return float(np.mean(_last_periods(time, signal, frequency, periods)[1]))
 
 
 def gain_db(time, output, emf, frequency, periods):
@@ -66,3 +75,27 @@ def input_p1db(input_dbm, output_peak):
         return (k[0] + share * (k[1] - k[0])) * 10 ** (level_dbm / 10) - target
 
     return float(optimize.brentq(excess, input_dbm[index - 1], input_dbm[index], xtol=1e-6))
+
+
+def power_dbm(peak, resistance=50.0):
+    """A sine's peak voltage as power into resistance, in dBm."""
+    peak = np.asarray(peak, dtype=float)
+    if np.any(~np.isfinite(peak)) or np.any(peak <= 0):
+        raise CompressionError("a peak voltage is missing or not positive")
+    return 10 * np.log10(peak ** 2 / (2 * resistance) / 1e-3)
+
+
+def third_order_intercept(input_dbm, fundamental_dbm, third_dbm):
+    """Input intercept of lines of slope 1 and 3 through a two-tone test's fundamental and third-order product.
+
+    Returns the intercept in dBm and the slopes that the points themselves show, which should be near 1 and 3.
+    """
+    input_dbm, fundamental_dbm, third_dbm = (np.asarray(values, dtype=float) for values in (input_dbm, fundamental_dbm, third_dbm))
+    if not input_dbm.shape == fundamental_dbm.shape == third_dbm.shape or input_dbm.size < 2:
+        raise CompressionError("levels and products differ in count, or there are fewer than two levels")
+    if not all(np.all(np.isfinite(values)) for values in (input_dbm, fundamental_dbm, third_dbm)):
+        raise CompressionError("a two-tone product is missing")
+    if np.any(np.diff(input_dbm) <= 0):
+        raise CompressionError("input levels must rise")
+    intercept = float(np.mean(input_dbm + (fundamental_dbm - third_dbm) / 2))
+    return intercept, float(np.polyfit(input_dbm, fundamental_dbm, 1)[0]), float(np.polyfit(input_dbm, third_dbm, 1)[0])

@@ -44,6 +44,21 @@ def test_fundamental_ignores_a_harmonic():
     assert compression.fundamental(time, signal, 2.44e9, 10) == pytest.approx(0.2, rel=1e-3)
 
 
+@pytest.mark.parametrize("offset", [1.386, -0.2])
+def test_mean_level_ignores_the_tone(offset):
+    time = np.linspace(0, 10 / 2.44e9, 2001)
+    signal = offset + 0.4 * np.sin(2 * np.pi * 2.44e9 * time) + 0.1 * np.cos(2 * np.pi * 4.88e9 * time)
+    assert compression.mean_level(time, signal, 2.44e9, 4) == pytest.approx(offset, abs=1e-6)
+
+
+def test_mean_level_reads_only_the_last_periods():
+    time = np.linspace(0, 10 / 2.44e9, 2001)
+    signal = np.where(time < 5 / 2.44e9, 1.0, 0.5)
+    assert compression.mean_level(time, signal, 2.44e9, 4) == pytest.approx(0.5)
+    with pytest.raises(compression.CompressionError):
+        compression.mean_level(time, signal, 2.44e9, 11)
+
+
 def test_fundamental_needs_enough_periods():
     time = np.linspace(0, 2 / 2.44e9, 200)
     with pytest.raises(compression.CompressionError):
@@ -113,6 +128,54 @@ def test_compression_rejects_a_missing_output():
 def test_compression_rejects_falling_levels():
     with pytest.raises(compression.CompressionError):
         compression.input_p1db(LEVELS_DBM[::-1], cubic_outputs(10.0, 1.0))
+
+
+# two-tone intercept
+
+def two_tone(gain, cubic, levels_dbm, frequencies=(2.44e9, 2.445e9), window=200e-9):
+    """Fundamental and lower third-order product of y = gain x - cubic x^3 for two tones of available power each."""
+    time = np.arange(0, window, 1 / (16 * frequencies[1]))
+    time = np.append(time, window)
+    third = 2 * frequencies[0] - frequencies[1]
+    fundamental, product = [], []
+    for peak in compression.available_dbm_to_emf(levels_dbm) / 2:
+        x = peak * (np.cos(2 * np.pi * frequencies[0] * time) + np.cos(2 * np.pi * frequencies[1] * time))
+        y = gain * x - cubic * x ** 3
+        fundamental.append(compression.fundamental(time, y, frequencies[0], round(window * frequencies[0])))
+        product.append(compression.fundamental(time, y, third, round(window * third)))
+    return compression.power_dbm(fundamental), compression.power_dbm(product)
+
+
+def test_peak_of_one_volt_is_ten_dbm_into_50_ohm():
+    assert compression.power_dbm(1.0) == pytest.approx(10.0, abs=1e-12)
+    assert compression.power_dbm([0.5, 2.0]) == pytest.approx([10 - 6.0206, 10 + 6.0206], abs=1e-4)
+    with pytest.raises(compression.CompressionError):
+        compression.power_dbm([0.1, 0.0])
+
+
+def test_intercept_of_a_known_cubic():
+    gain, cubic, levels = 10.0, 3650.0, [-60, -55, -50]
+    fundamental, third = two_tone(gain, cubic, levels)
+    intercept, rise, steep = compression.third_order_intercept(levels, fundamental, third)
+    exact = 10 * np.log10(4 * gain / (3 * cubic) / (2 * 50) / 1e-3)
+    assert intercept == pytest.approx(exact, abs=0.05)
+    assert rise == pytest.approx(1, abs=0.01) and steep == pytest.approx(3, abs=0.01)
+
+
+def test_intercept_falls_6_db_for_four_times_the_cubic():
+    levels = [-60, -55, -50]
+    first = compression.third_order_intercept(levels, *two_tone(10.0, 3650.0, levels))[0]
+    second = compression.third_order_intercept(levels, *two_tone(10.0, 4 * 3650.0, levels))[0]
+    assert first - second == pytest.approx(6.02, abs=0.05)
+
+
+def test_intercept_needs_rising_levels_and_every_product():
+    with pytest.raises(compression.CompressionError):
+        compression.third_order_intercept([-30, -40], [0, -10], [-50, -80])
+    with pytest.raises(compression.CompressionError):
+        compression.third_order_intercept([-40, -30], [-10, float("nan")], [-80, -50])
+    with pytest.raises(compression.CompressionError):
+        compression.third_order_intercept([-40], [-10], [-80])
 
 
 # two-port orientation and stability

@@ -56,3 +56,19 @@ def test_netlists_name_the_drawn_cells():
     text = records.netlists(project)
     assert text.startswith("lna_core was simulated from its extracted layout, and bias_ref and detector from")
     assert records.netlists({"library": {"cells": ["bias_ref"]}}) == "Every cell was simulated from its schematic."
+
+
+def test_model_bench_cpu_is_read_from_its_note():
+    assert records.cpu_seconds("p1db_dbm = -18.7\nnote: 30.1 s of CPU in the simulations and the fit\n") == 30.1
+    assert records.cpu_seconds("p1db_dbm = -18.7\n") is None
+
+
+@pytest.mark.parametrize("value, text", [(12.5, "12.5"), (11.9, "11.9 (unmet)")])
+def test_model_figures_are_marked_against_a_lower_limit(value, text):
+    assert records.marked(value, LOW) == text
+
+
+@pytest.mark.parametrize("value, text", [(-8.5, "-8.5"), (-7.5, "-7.5 (unmet)")])
+def test_model_figures_are_marked_against_an_upper_limit(value, text):
+    assert records.marked(value, HIGH) == text
+    assert records.marked(None, HIGH) == "no value"
