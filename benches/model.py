@@ -45,6 +45,7 @@ PARAMETERS = {
     "vhigh": ("param_vhigh_v", 1.0, "V"),
     "rout": ("param_rout_ohm", 1.0, "ohm"),
     "gout": ("param_gout_us", 1e6, "uS"),
+    "vout0": ("param_vout0_v", 1.0, "V"),
     "cout": ("param_cout_ff", 1e15, "fF"),
     "vedge": ("param_vedge_v", 1.0, "V"),
     "vknee": ("param_vknee_v", 1.0, "V"),
@@ -190,10 +191,16 @@ def compression_levels(folder, frequency=FREQUENCY, levels=LEVELS_DBM):
     return np.array(peaks), np.array(means), np.array(starts)
 
 
-def p1db(peaks):
-    found = compression.input_p1db(LEVELS_DBM, peaks)
+def p1db(peaks, what):
+    """Input P1dB of the compression deck's levels, or None where the eight levels cannot place it."""
+    try:
+        found = compression.input_p1db(LEVELS_DBM, peaks)
+    except compression.CompressionError as error:
+        print(f"note: no P1dB of the {what}, because {error}")
+        return None
     if found is None:
-        print(f"note: gain is within 1 dB of its small-signal value up to {LEVELS_DBM[-1]} dBm, so that level is printed")
+        print(f"note: the {what}'s gain is within 1 dB of its small-signal value up to {LEVELS_DBM[-1]} dBm, "
+              "so that level is printed")
         return float(LEVELS_DBM[-1])
     return found
 
@@ -229,11 +236,10 @@ def fit_linear(folder):
 
     quiet = read(folder / "supply_op.raw", "Operating Point", ["v(vdd)", "v(xdut.vddf)", "v(out)"])
     vdd, vddf, out = (float(quiet[name][0]) for name in ("v(vdd)", "v(xdut.vddf)", "v(out)"))
-    load_current = (vddf - out) / rout
-    iq = load_current - gout * out
+    iq = (vddf - out) / rout
     if iq <= 0 or vdd <= vddf:
         raise BenchError(f"the quiet levels VDD {vdd:.4f} V, VDDF {vddf:.4f} V and OUT {out:.4f} V give no core current")
-    rrail = (vdd - vddf) / load_current
+    rrail = (vdd - vddf) / iq
 
     output_node = gout + 2j * np.pi * sweep[low] * cout + ripple["i(vmixer_probe)"] / ripple["v(out)"]
     crail = fitting.rail_capacitance(sweep[low], ripple["v(xdut.vddf)"] / ripple["v(vdd)"], rrail,
@@ -242,8 +248,8 @@ def fit_linear(folder):
     source = at(frequency, 2 / current - impedance)
     centre = 1 / (2j * np.pi * FREQUENCY * cin)
     return {
-        "parameters": {"rin": rin, "cin": cin, "iq": iq, "gm": gm, "rout": rout, "gout": gout, "cout": cout,
-                       "rrail": rrail, "crail": crail},
+        "parameters": {"rin": rin, "cin": cin, "iq": iq, "gm": gm, "rout": rout, "gout": gout, "vout0": out,
+                       "cout": cout, "rrail": rrail, "crail": crail},
         "mixer_capacitance": float(np.imag(at(frequency, mixer)) / (2 * np.pi * FREQUENCY)),
         "gate_per_emf": float(np.abs(centre / (source + rin + centre))),
         "rail": vddf,
@@ -255,7 +261,7 @@ def large_signal(linear, nonlinear=None):
     parameters = linear["parameters"]
     shape = nonlinear or {"a2": 0.0, "a3": 0.0, "vedge": 0.0}
     return fitting.Core(iq=parameters["iq"], gm=parameters["gm"], a2=shape["a2"], a3=shape["a3"], vedge=shape["vedge"],
-                        vknee=VKNEE, rout=parameters["rout"], gout=parameters["gout"],
+                        vknee=VKNEE, rout=parameters["rout"], gout=parameters["gout"], vout0=parameters["vout0"],
                         load_capacitance=parameters["cout"] + linear["mixer_capacitance"], rail=linear["rail"])
 
 
@@ -293,13 +299,13 @@ def main():
             "gain_min_db": model["ac"]["gain_min_db"],
             "s11_max_db": model["ac"]["s11_max_db"],
             "nf_db": model["noise"]["nf_db"],
-            "p1db_dbm": p1db(model_peaks),
+            "p1db_dbm": p1db(model_peaks, "model"),
             "rejection_min_db": model["supply"]["rejection_min_db"],
             "core_gain_centre_db": gain_at_centre_db(folder / "core"),
             "core_gain_min_db": core["ac"]["gain_min_db"],
             "core_s11_max_db": core["ac"]["s11_max_db"],
             "core_nf_db": core["noise"]["nf_db"],
-            "core_p1db_dbm": p1db(peaks),
+            "core_p1db_dbm": p1db(peaks, "core"),
             "core_rejection_min_db": core["supply"]["rejection_min_db"],
             # in dB of gain drop and in units of fitting.SHIFT_SCALE of OUT's shift
             "compression_fit_rms": float(np.sqrt(np.mean(residuals ** 2))),
@@ -308,7 +314,8 @@ def main():
         sys.exit(f"model bench: {error}")
 
     for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+        if value is not None:
+            print(f"{name} = {value:.5g}")
     for name, value in parameters.items():
         label, scale, _ = PARAMETERS[name]
         print(f"{label} = {scale * value:.6g}")

@@ -413,7 +413,7 @@ def model_alone(run, parameters, settings, folder):
             (transient, [f".tran {step:.6g} {20 / frequency:.6g} 0 {step:.6g}"]),
         ])
         peaks, _, _ = model.compression_levels(levelled, frequency)
-        across[frequency] = model.p1db(peaks)
+        across[frequency] = model.p1db(peaks, "model")
 
     curve = run_deck("curve", "compression", [(levels, ["foreach dbm " + " ".join(str(level) for level in CURVE_DBM)])])
     peaks, _, _ = model.compression_levels(curve, model.FREQUENCY, CURVE_DBM)
@@ -540,9 +540,10 @@ def model_records(jobs):
     lines += ["", "Model alone", "-----------", "",
               "These figures come from the fitted model alone, with no transistor run beside them. Its input and "
               "output are fitted over 2.4 to 2.4835 GHz, so gain and S11 away from the band are the model's own "
-              "extrapolation. The two tones sit at 2.44 and 2.445 GHz, each at the input level given, and the "
-              "intercept is extrapolated from lines of slope 1 and 3 through the mean of the two fundamentals and "
-              "of the two third-order products, analysed over one 200 ns beat after 20 ns. P1dB across the band "
+              "extrapolation. The two tones sit at 2.44 and 2.445 GHz, each at "
+              f"{words([str(level) for level in TWO_TONE_DBM])} dBm in turn, and the intercept is extrapolated "
+              "from lines of slope 1 and 3 through the mean of the two fundamentals and of the two third-order "
+              "products, analysed over one 200 ns beat after 20 ns. P1dB across the band "
               "takes the compression deck's eight levels at each frequency. The curves are in "
               "build/records/model/curves/CORNER_gain.csv."]
     body = []
@@ -569,7 +570,7 @@ def model_records(jobs):
     body.append(["slopes of fundamental and third-order product"]
                 + per_corner(lambda alone: f"{alone['fundamental_slope']:.3f} and {alone['third_slope']:.3f}"))
     for frequency in P1DB_HZ:
-        body.append([f"P1dB at {frequency / 1e9:.4g} GHz (dBm)"]
+        body.append([f"P1dB at {frequency / 1e9:g} GHz (dBm)"]
                     + per_corner(lambda alone: marked(alone["p1db_dbm"][frequency], rows["p1db"])))
     lines += list_table("Fitted model alone", ["Figure"] + corners, body)
 

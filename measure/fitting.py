@@ -123,13 +123,14 @@ class Core:
     vknee: float
     rout: float
     gout: float
+    vout0: float
     load_capacitance: float
     rail: float
 
     @property
     def out(self):
         """OUT with no signal, where M2 stays saturated."""
-        return (self.rail - self.iq * self.rout) / (1 + self.gout * self.rout)
+        return (self.rail - self.iq * self.rout + self.gout * self.rout * self.vout0) / (1 + self.gout * self.rout)
 
     def input_range(self):
         return input_range(self.gm, self.a2, self.a3)
@@ -192,7 +193,7 @@ def steady_state(core, amplitudes, frequency, periods=4, points=64, analysed=2):
 
     def flow(gate, level):
         current, slope = sink(core, gate, level)
-        return conductance * (core.rail - level) - core.gout * level - current, conductance + core.gout + slope
+        return conductance * (core.rail - level) - core.gout * (level - core.vout0) - current, conductance + core.gout + slope
 
     record = np.empty((time.size, amplitudes.size))
     record[0] = out

@@ -22,6 +22,7 @@ module coexist_lna_model(rfin, out, vdd, vss);
     // output
     parameter real rout = 250 from (0:inf);         // ohm, to the filtered rail
     parameter real gout = 0 from [0:inf);           // S, to ground
+    parameter real vout0 = 1.35;                    // V, OUT at which gout draws no current
     parameter real cout = 100e-15 from [0:inf);     // F
     parameter real vedge = 0.5;                     // V, OUT at M2's triode edge
     parameter real vknee = 0.1 from (0:inf);        // V, fall of OUT below vedge to zero current
@@ -63,7 +64,7 @@ module coexist_lna_model(rfin, out, vdd, vss);
         // load and output capacitance
         I(vddf, out) <+ V(vddf, out) / rout;
         I(vddf, out) <+ white_noise(4 * `P_K * $temperature / rout, "rout");
-        I(out, vss) <+ gout * V(out, vss);
+        I(out, vss) <+ gout * (V(out, vss) - vout0);
         I(out, vss) <+ ddt(cout * V(out, vss));
 
         // rail filter

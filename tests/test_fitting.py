@@ -10,8 +10,8 @@ OMEGA = 2 * np.pi * BAND
 LEVELS_DBM = [-40, -32, -28, -26, -24, -22, -19, -16]
 
 # near the model fitted to the extracted core at tt
-CORE = fitting.Core(iq=0.7575e-3, gm=9.3e-3, a2=24.2e-3, a3=-42.2e-3, vedge=0.616, vknee=0.1, rout=244.4,
-                    gout=63.2e-6, load_capacitance=128.8e-15, rail=1.5928)
+CORE = fitting.Core(iq=0.8452e-3, gm=9.3e-3, a2=24.2e-3, a3=-42.2e-3, vedge=0.616, vknee=0.1, rout=244.4,
+                    gout=63.2e-6, vout0=1.3862, load_capacitance=128.8e-15, rail=1.5928)
 GATE_PER_EMF = 2.744
 
 
@@ -208,3 +208,11 @@ def test_drop_rejects_a_dead_level():
     outputs[2] = 0.0
     with pytest.raises(fitting.FitError):
         fitting.small_signal_drop_db(LEVELS_DBM, outputs)
+
+
+def test_quiet_out_sits_where_the_output_conductance_draws_nothing():
+    level = CORE.rail - CORE.iq * CORE.rout
+    assert replace(CORE, vout0=level).out == pytest.approx(level, abs=1e-12)
+    # with vout0 0.1 V higher the output conductance sinks less, and OUT rises by a share of that
+    shifted = replace(CORE, vout0=level + 0.1).out
+    assert shifted - level == pytest.approx(0.1 * CORE.gout * CORE.rout / (1 + CORE.gout * CORE.rout), rel=1e-9)
