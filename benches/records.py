@@ -574,10 +574,9 @@ def model_records(jobs):
                     + per_corner(lambda alone: marked(alone["p1db_dbm"][frequency], rows["p1db"])))
     lines += list_table("Fitted model alone", ["Figure"] + corners, body)
 
-    cpu = [f"{fits[corner]['cpu_s']:.1f}" if corner in fits and fits[corner]["cpu_s"] is not None else "no value"
-           for corner in corners]
-    lines += ["", f"The model bench took {', '.join(f'{value} s' for value in cpu)} of CPU at {words(corners)}, "
-              "in its simulations and fits, by its own count."]
+    cpu = [f"{fits[corner]['cpu_s']:.1f} s at {corner}" if corner in fits and fits[corner]["cpu_s"] is not None
+           else f"no count at {corner}" for corner in corners]
+    lines += ["", f"By its own count the model bench took {words(cpu)} of CPU in its simulations and fits."]
     unmet = sum(line.endswith("(unmet)") for line in lines)
     lines += ["", f"{unmet} figures are outside their limits and {len(corners) - len(records)} corners gave no record."]
     if problems:
