@@ -576,7 +576,7 @@ def model_records(jobs):
 
     cpu = [f"{fits[corner]['cpu_s']:.1f} s at {corner}" if corner in fits and fits[corner]["cpu_s"] is not None
            else f"no count at {corner}" for corner in corners]
-    lines += ["", f"By its own count the model bench took {words(cpu)} of CPU in its simulations and fits."]
+    lines += ["", f"The model bench counted its own CPU time in simulations and fits: {words(cpu)}."]
     unmet = sum(line.endswith("(unmet)") for line in lines)
     lines += ["", f"{unmet} figures are outside their limits and {len(corners) - len(records)} corners gave no record."]
     if problems:
