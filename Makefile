@@ -5,8 +5,9 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
+OSDI := build/model/lna.osdi
 
-.PHONY: all deps sim layout flow test pytest signoff pending crossings mismatch settling pictures curves clean
+.PHONY: all deps sim layout flow model test pytest signoff pending crossings mismatch settling model-records pictures curves clean
 
 all: test
 
@@ -16,11 +17,11 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 deps: $(VENV)/ready
-	@for tool in ngspice signoff magic netgen klayout iverilog vvp openroad yosys; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+	@for tool in ngspice signoff magic netgen klayout iverilog vvp openroad yosys openvaf; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT has no sky130A"; exit 1; }
 	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME has no OpenROAD flow"; exit 1; }
 
-sim: deps layout flow
+sim: deps layout flow model
 	signoff sim signoff/lna.toml system --corner tt
 
 layout: deps
@@ -35,12 +36,18 @@ flow: deps $(FLOW_NETLIST)
 $(FLOW_NETLIST): $(FLOW_SOURCES) | deps
 	flow/run.sh
 
+model: $(OSDI)
+
+$(OSDI): model/lna.va | deps
+	@mkdir -p $(dir $@)
+	openvaf model/lna.va -o $@
+
 test: pytest signoff pending
 
 pytest: deps
 	python3 -m pytest -q
 
-signoff: deps layout flow
+signoff: deps layout flow model
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
@@ -48,20 +55,23 @@ pending:
 	@cat signoff/pending
 
 # records outside CI, written into doc/
-crossings: deps layout flow
+crossings: deps layout flow model
 	python3 -m benches.records crossings -j $(JOBS)
 
-mismatch: deps layout flow
+mismatch: deps layout flow model
 	python3 -m benches.records mismatch -j 8
 
-settling: deps layout flow
+settling: deps layout flow model
 	python3 -m benches.records settling -j 5
+
+model-records: deps layout flow model
+	python3 -m benches.records model -j 2
 
 pictures: deps layout
 	python3 layout/pictures.py
 
 # datasheet curves outside CI, with MODEL=folder for the model's CSV files
-curves: deps layout flow
+curves: deps layout flow model
 	python3 -m benches.curves $(if $(MODEL),--model $(MODEL))
 
 clean:
