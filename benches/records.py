@@ -155,18 +155,28 @@ def limit_text(row):
 
 
 def netlists(project):
-    """Which cells the runs simulate from their extracted layouts and which from their schematics.
+    """Which cells the runs simulate from their extracted layouts, from the kit's layout and from their schematics.
 
     signoff labels a figure schematic while any listed cell has no layout, so the label alone
     does not tell an extracted core from a schematic one.
     """
     drawn = [cell["name"] for cell in project.get("cell", []) if cell.get("layout")]
-    plain = [cell for cell in project["library"]["cells"] if cell not in drawn]
-    if not drawn:
+    kit = [cell["name"] for cell in project.get("cell", []) if not cell.get("layout") and cell.get("parasitics") == "c"]
+    plain = [cell for cell in project["library"]["cells"] if cell not in drawn + kit]
+    if not drawn and not kit:
         return "Every cell was simulated from its schematic."
-    extracted = "was simulated from its extracted layout" if len(drawn) == 1 else "were simulated from their extracted layouts"
-    return (f"{words(drawn)} {extracted}, and {words(plain)} from their schematics, "
-            "which signoff's own tables mark as schematic.")
+    parts = []
+    if drawn:
+        parts.append(f"{words(drawn)} " + ("was simulated from its extracted layout" if len(drawn) == 1
+                                           else "were simulated from their extracted layouts"))
+    if kit:
+        parts.append(f"the routed decoder's kit cells ({words(kit)}) from the kit's layout")
+    if plain:
+        parts.append(f"{words(plain)} from " + ("its schematic" if len(plain) == 1 else "their schematics"))
+    text = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + ", and " + parts[-1]
+    if text.startswith("the "):
+        text = "The" + text[3:]
+    return text + ", which signoff's own tables mark as schematic."
 
 
 def words(names):

@@ -58,6 +58,15 @@ def test_netlists_name_the_drawn_cells():
     assert records.netlists({"library": {"cells": ["bias_ref"]}}) == "Every cell was simulated from its schematic."
 
 
+def test_netlists_name_the_kit_cells():
+    project = {"library": {"cells": ["lna_core", "bias_ref", "sky130_fd_sc_hd__buf_2"]},
+               "cell": [{"name": "lna_core", "layout": "build/gds/lna_core.gds"},
+                        {"name": "sky130_fd_sc_hd__buf_2", "schematic": "", "parasitics": "c"}]}
+    assert records.netlists(project) == (
+        "lna_core was simulated from its extracted layout, the routed decoder's kit cells (sky130_fd_sc_hd__buf_2) "
+        "from the kit's layout, and bias_ref from its schematic, which signoff's own tables mark as schematic.")
+
+
 def test_model_bench_cpu_is_read_from_its_note():
     assert records.cpu_seconds("p1db_dbm = -18.7\nnote: 30.1 s of CPU in the simulations and the fit\n") == 30.1
     assert records.cpu_seconds("p1db_dbm = -18.7\n") is None
