@@ -46,6 +46,27 @@ PARAMETERS = [
 
 DRAWN = ["lna_core", "bias_mirror", "rail_filter"]
 
+# model parameter, meaning, unit, scale
+MODEL_PARAMETERS = [
+    ("rin", "input series resistance", "ohm", 1),
+    ("cin", "input capacitance", "fF", 1e15),
+    ("en", "input noise voltage", "nV/rtHz", 1e9),
+    ("iq", "quiescent current", "mA", 1e3),
+    ("gm", "transconductance", "mS", 1e3),
+    ("a2", "second-order coefficient", "mA/V2", 1e3),
+    ("a3", "third-order coefficient", "mA/V3", 1e3),
+    ("vlow", "gate swing at which the current is held, low", "V", 1),
+    ("vhigh", "gate swing at which the current is held, high", "V", 1),
+    ("rout", "load to the filtered rail", "ohm", 1),
+    ("gout", "output conductance to ground", "uS", 1e6),
+    ("vout0", "OUT at which gout draws no current", "V", 1),
+    ("cout", "output capacitance", "fF", 1e15),
+    ("vedge", "OUT at M2's triode edge", "V", 1),
+    ("vknee", "fall below vedge to zero current (fixed)", "V", 1),
+    ("rrail", "rail filter resistance", "ohm", 1),
+    ("crail", "rail filter capacitance", "pF", 1e12),
+]
+
 
 class RunError(RuntimeError):
     pass
@@ -123,6 +144,26 @@ def list_table(title, header, body):
     return lines + [""]
 
 
+def model_parameters(folder):
+    """The fitted parameters of every corner from the model bench's model.json files, as table rows."""
+    fitted = {}
+    for corner in CORNERS:
+        path = folder / corner / "model.json"
+        if not path.exists():
+            raise RunError(f"{path} is missing")
+        try:
+            fitted[corner] = dict(json.loads(path.read_text())["parameters"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise RunError(f"{path} holds no parameters: {error}") from None
+    body = []
+    for name, meaning, unit, scale in MODEL_PARAMETERS:
+        missing = [corner for corner in CORNERS if name not in fitted[corner]]
+        if missing:
+            raise RunError(f"parameter {name} is missing at {', '.join(missing)}")
+        body.append([f"{name} ({meaning})"] + [number(fitted[corner][name] * scale) for corner in CORNERS] + [unit])
+    return body
+
+
 def parameters_page(run):
     commit = commit_of(run)
     rows = rows_of_project()
@@ -161,6 +202,11 @@ def parameters_page(run):
     lines += list_table("Key parameters", ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "View", "Limit"], body)
     lines += list_table("Parameters per corner", ["Parameter"] + CORNERS + ["Unit"], corner_body)
     lines += list_table("Drawn cells", ["Cell", "Area (um2)", "Extracted wiring (fF)", "Verdict"], cells)
+    model = run / "build" / "signoff" / "lna" / "spec" / "model"
+    if model.exists():
+        lines += list_table("Fitted model parameters", ["Parameter"] + CORNERS + ["Unit"], model_parameters(model))
+    else:
+        missing.append("model parameters")
     if missing:
         lines += ["The run gave no value for: " + ", ".join(missing) + ".", ""]
     return lines, missing

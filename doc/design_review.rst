@@ -49,7 +49,7 @@ Findings on the plan
      - In moderate inversion M1's gain expands, so a cubic fitted to the low levels never compresses.
      - moderate
      - The model bounds OUT between M2's triode edge and VDDF and fits that limit with the cubic term.
-     - The model_gain row. The model is not built yet and is listed as pending (model, lna:spec:model_gain).
+     - The model_gain and model_p1db rows at every corner. The model's P1dB is -18.73 dBm against the transistors' -18.62 dBm at tt (``signoff sim signoff/lna.toml model --corner tt``, extracted core), and the page Model records lists both at every corner.
    * - R8
      - An instance temperature on the NF source resistor can add the nominal temperature, so a true 6.3 dB reads about 6.0 dB.
      - moderate
@@ -119,8 +119,8 @@ Findings on the plan's layout, logic and model
    * - R12
      - The model's gain error is a fitting residual, so a circuit slip moves the core and the fitted model together.
      - serious
-     - The model bench will print the fitted model's own figures, held to the specification's limits, and the model fault will sit in a cell that is not drawn.
-     - Not built yet, listed as pending (model, fault_model).
+     - The model bench prints the fitted model's own figures, held to the specification's limits, and the model fault sits in a cell that is not drawn.
+     - The rows model_gain_least, model_s11, model_nf and model_p1db, and the planted fault that lengthens the beta multiplier's resistor tenfold in bias_ref, which fails model_gain_least while model_gain stays within 0.01 dB.
    * - R13
      - The flow's decoder netlist has no junction areas or wire loads.
      - moderate

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from benches import datasheet
@@ -39,3 +41,26 @@ def test_a_lone_corner_has_no_spread():
     assert datasheet.spread({"tt": 1.7}) == (None, 1.7, None, 1)
     with pytest.raises(datasheet.RunError):
         datasheet.spread({"slow_hot": 1.0})
+
+
+def write_model(folder, corners, parameters):
+    for corner in corners:
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "model.json").write_text(json.dumps({"corner": corner, "parameters": parameters}))
+
+
+def test_model_parameters_are_scaled_per_corner(tmp_path):
+    parameters = [[name, 1.0] for name, *_ in datasheet.MODEL_PARAMETERS]
+    parameters[1] = ["cin", 256e-15]
+    write_model(tmp_path, datasheet.CORNERS, parameters)
+    body = datasheet.model_parameters(tmp_path)
+    assert body[1][0].startswith("cin") and body[1][1:] == ["256.0", "256.0", "256.0", "256.0", "fF"]
+
+
+def test_a_missing_corner_or_parameter_fails(tmp_path):
+    write_model(tmp_path / "short", datasheet.CORNERS[:3], [[name, 1.0] for name, *_ in datasheet.MODEL_PARAMETERS])
+    with pytest.raises(datasheet.RunError):
+        datasheet.model_parameters(tmp_path / "short")
+    write_model(tmp_path / "partial", datasheet.CORNERS, [["rin", 8.0]])
+    with pytest.raises(datasheet.RunError):
+        datasheet.model_parameters(tmp_path / "partial")

@@ -1,0 +1,242 @@
+=====================
+coexist-lna datasheet
+=====================
+
+coexist-lna is the 2.4 GHz IEEE 802.15.4 receive LNA of a low-power radio SoC on the SKY130 PDK. It takes the antenna signal through an off-core gate inductor and drives the gates of the following mixer with at least 12 dB of voltage gain, from about 0.9 mA on the 1.8 V rail that it shares with the baseband logic.
+
+The amplifier is a single-inductor cascode. The gate inductor Lg resonates the input capacitance of the common-source device M1, and the inductor's own series loss supplies most of the 50 ohm real part of the match, so there is neither a source-degeneration nor a load inductor. M1 runs in moderate inversion, and a cascode M2 isolates its drain from the load. The res_high_po drain load Rload sets the gain. A constant-gm beta-multiplier reference with a resistor of the same type holds gm times Rload over process and temperature, and a cascoded diode replica of one M1 finger sets M1's gate through a high-value poly resistor and a MIM DC block. Rload is fed from a filtered copy of the supply (VDDF), which keeps the logic's ripple off the output.
+
+An envelope detector on the output and a two-finger replica of M1 can be switched to the test pin ATEST by the test code TEST[1:0], so that the gain and the bias current can be checked on a tester.
+
+Block diagram
+=============
+
+.. code-block:: none
+
+                      off core                 coexist_lna
+    50 ohm source --- Lg, Q = 8 ---RFIN--> lna_core ---------------------------------OUT--> mixer gates
+                                             ^   ^   |REP        |
+                                 VBG, VB2    |   |   |        detector --DET--+
+             bias_ref --PB--> bias_mirror ---+   |   |           ^ VBD         |
+                                     |           |   +--> test_bus <-----------+--ATEST
+    VDD --> rail_filter --VDDF-------+-----------+           ^
+                                                      test_decoder <--TEST1, TEST0
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - View
+   * - lna_core
+     - M1 (20 fingers of 4.5 um by 0.3 um), cascode M2, Rload (res_high_po, about 243 ohm), Cdc, Rgb (about 30 kohm), replica M1R and M2R of two fingers, VB2 decoupling
+     - drawn
+   * - bias_ref
+     - beta multiplier with a res_high_po resistor, start-up leg, PB decoupled to VDD
+     - schematic
+   * - bias_mirror
+     - PMOS outputs from PB, cascoded diode replica of one M1 finger, VB2 and detector bias, MIM decoupling
+     - drawn
+   * - rail_filter
+     - res_generic_po series resistor and 70 cap_mim_m3_1 units
+     - drawn
+   * - detector
+     - square-law NMOS rectifier AC-coupled from OUT, biased from VBD, with an RC hold
+     - schematic
+   * - test_bus
+     - two low-threshold transmission gates, REP and DET to ATEST
+     - schematic
+   * - test_decoder
+     - static decode of TEST[1:0], synthesised from SystemVerilog and routed on sky130_fd_sc_hd
+     - routed netlist
+
+Pins
+====
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VDD
+     - supply
+     - 1.8 V
+     - shared rail, 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground
+     - ground and substrate
+   * - RFIN
+     - input
+     - RF
+     - inner end of the off-core gate inductor
+   * - OUT
+     - output
+     - RF
+     - mixer gate drive, DC level near 1.35 V at typical
+   * - TEST1, TEST0
+     - input
+     - 1.8 V logic
+     - test code, 00 during SoC reset
+   * - ATEST
+     - analog
+     - test
+     - replica current in code 01, detector voltage in code 10, isolated otherwise
+
+.. list-table:: Test codes
+   :header-rows: 1
+
+   * - TEST1 TEST0
+     - Enabled
+     - ATEST
+   * - 00
+     - none
+     - isolated (normal operation)
+   * - 01
+     - EN_REP
+     - a tenth of M1's drain current, with ATEST held at 0.9 V by the tester
+   * - 10
+     - EN_DET
+     - the detector's DC voltage, read by a high-impedance voltmeter
+   * - 11
+     - none
+     - isolated (reserved)
+
+Operating conditions
+====================
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Band
+     - 2.4
+     - 2.44
+     - 2.4835
+     - GHz
+   * - Gate inductor Lg (off core, Q = 8 at 2.44 GHz)
+     -
+     - 16.6
+     -
+     - nH
+
+The application circuit of the testbench harness contains the following.
+
+- A 50 ohm source and the gate inductor Lg, with its Q = 8 loss as a series resistor
+- The mixer pair's gates on OUT, two nfet_01v8 of 20 um by 0.15 um AC-coupled through 2 pF and biased at 0.6 V
+- A supply source impedance of 1 ohm and 1 nH
+- TEST1 and TEST0 driven at CMOS levels through 1 kohm, as from an SoC register clocked at 32 MHz
+- ATEST held at 0.9 V by the tester through 1 Mohm, or by a source in replica mode
+
+The gate inductor is sized for the extracted core's input capacitance of about 256 fF. M1's distributed gate resistance (3.0 ohm, twenty fingers contacted at both ends) is part of the harness because the PDK's device cards leave it out.
+
+The corners are those of the specification's limits.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+
+Key parameters
+==============
+
+.. include:: datasheet_parameters.rst
+
+The replica error over 300 fixed-seed mismatch samples at tt and ss_cold, the eight crossings of process, supply, temperature and passives, and the compression bench held for 1.5 us are records made outside CI. The pages Mismatch, Crossings and Compression settling hold them, each naming its run.
+
+.. include:: curves.rst
+
+Verilog-A model
+===============
+
+model/lna.va is a behavioural model of the whole LNA between RFIN, OUT, VDD and VSS, for system simulation and for the records that are too long for transistors. It is compiled by OpenVAF (``make model``) into build/model/lna.osdi, and ngspice loads it through the sign-off configuration.
+
+The model contains the following.
+
+- A series input of rin and cin from RFIN to ground. Its noise is one white voltage en in series, so rin itself is noiseless.
+- A drain current iq + gm v + a2 v^2 + a3 v^3 of the voltage v across cin, held flat beyond vlow and vhigh and cut off smoothly at zero. The a2 term gives the rectified shift of OUT at large signals.
+- M2's triode law below vedge, which falls to zero current over vknee below it, so that OUT is bounded between the triode edge and the filtered rail.
+- The load rout from the filtered rail, an output conductance gout to ground about vout0, and cout.
+- The rail filter rrail and crail from VDD, which carries the supply ripple to OUT.
+
+The model bench (benches/model.py) runs the whole circuit at its corner through the ac, noise, compression and supply decks, with the drawn cells extracted. It fits rin and cin to the input impedance, gm, rout, gout and cout to the gain and the output admittance, rrail and crail to the supply ripple, en to the noise figure, and a2, a3 and vedge together to the eight compression levels and OUT's DC shift. A second fit of the compression corrects for the difference between the first fitted model and its Python copy. The fitted model is then run through the same decks, and the bench prints its gain error at 2.44 GHz against the transistors together with the model's own least gain, S11, NF and P1dB, which rows of their own hold to the specification's limits.
+
+The fitted parameters of the CI run are listed under Key parameters (table Fitted model parameters). The page Model records holds gain and S11 from 1 to 5 GHz, two-tone IIP3 and P1dB across the band on the fitted model at each corner, made by ``make model-records``.
+
+Test decoder
+============
+
+The test decoder is rtl/test_decoder.sv, synthesised, placed and routed by the PDK's stock OpenROAD flow on sky130hd (``make flow``), and its routed netlist of sky130_fd_sc_hd cells is the decoder of every analog run. The page Test decoder gives its constraints, its testbench and its results. Its kit cells are simulated from the kit's own layout, and the routed wires add their capacitance from the flow's SPEF.
+
+Layout
+======
+
+lna_core, bias_mirror and rail_filter are drawn by layout/draw.py from Magic's device generators (``make layout``). Each is clean in the PDK's KLayout deck and in Magic's full DRC, matches its schematic in netgen, and is simulated from its capacitance-only extraction in every bench. The areas are listed under Key parameters (table Drawn cells).
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Contents
+   * - lna_core
+     - 93.80 um by 64.96 um
+     - M1's 20 fingers and M1R's 2 in one 24-finger row with a dummy at each end and M1R at the centre, every gate contacted at both ends, M2 and M2R above in the same order, Rload, Rgb, two Cdc and three VB2 MIM units, a p-tap ring
+   * - bias_mirror
+     - 97.12 um by 54.21 um
+     - the ten PMOS fingers in one row in the order r c r r d c r r c r (replica, cascode diode, detector), MDR beside MCR, seven MIM units
+   * - rail_filter
+     - 235.11 um by 347.19 um
+     - res_generic_po resistor and 70 MIM units of 30 um at a 33 um pitch
+
+.. figure:: layout_lna_core.png
+
+   lna_core, from build/gds/lna_core.gds (``make pictures``).
+
+.. figure:: layout_bias_mirror.png
+
+   bias_mirror, from build/gds/bias_mirror.gds (``make pictures``).
+
+.. figure:: layout_rail_filter.png
+
+   rail_filter, from build/gds/rail_filter.gds (``make pictures``).
