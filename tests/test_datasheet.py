@@ -64,3 +64,10 @@ def test_a_missing_corner_or_parameter_fails(tmp_path):
     write_model(tmp_path / "partial", datasheet.CORNERS, [["rin", 8.0]])
     with pytest.raises(datasheet.RunError):
         datasheet.model_parameters(tmp_path / "partial")
+
+
+def test_markdown_table_has_a_column_per_corner():
+    lines = datasheet.markdown("abc1234", [["Voltage gain", "20.67", "20.42", "20.28", "21.15", "dB", "extracted", "at least 12"]])
+    assert "abc1234" in lines[0]
+    assert lines[2].split(" | ")[1:5] == datasheet.CORNERS
+    assert lines[-1] == "| Voltage gain | 20.67 | 20.42 | 20.28 | 21.15 | dB | extracted | at least 12 |"
