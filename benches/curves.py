@@ -173,7 +173,17 @@ def view(cells_text):
     return tuple(extracted), tuple(schematic)
 
 
+KIT_CELL = "sky130_fd_sc_hd__"
+
+
+def grouped(extracted):
+    """Drawn cells by name, and the routed decoder's kit cells as one group."""
+    own = [name for name in extracted if not name.startswith(KIT_CELL)]
+    return own + (["the decoder's kit cells"] if len(own) < len(extracted) else [])
+
+
 def view_sentence(extracted, schematic):
+    extracted = grouped(extracted)
     if not extracted:
         return "Every cell was simulated from its schematic."
     if not schematic:
@@ -185,6 +195,7 @@ def view_sentence(extracted, schematic):
 
 
 def view_note(extracted, schematic):
+    extracted = grouped(extracted)
     if not extracted:
         return "schematic"
     return f"{', '.join(extracted)} extracted" + (", other cells schematic" if schematic else "")

@@ -238,6 +238,13 @@ def test_view_words():
     assert curves.view_sentence((), ("bias_ref",)) == "Every cell was simulated from its schematic."
 
 
+def test_kit_cells_are_named_as_one_group():
+    extracted = ("lna_core", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nor2b_1")
+    assert curves.view_note(extracted, ("bias_ref",)) == "lna_core, the decoder's kit cells extracted, other cells schematic"
+    assert curves.view_sentence(extracted, ("bias_ref",)).startswith(
+        "lna_core and the decoder's kit cells were simulated from their extracted layouts, and bias_ref")
+
+
 def test_printed_figures_skip_failures():
     log = "\n".join([
         "compression tt: out_peak_mv_minus_40_dbm=33.879, p1db_dbm=-18.727",
