@@ -4,6 +4,9 @@ coexist-lna is the 2.4 GHz IEEE 802.15.4 receive LNA of a low-power radio SoC on
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A PDK. The core, the bias mirror and the rail filter are drawn by a klayout.db script from Magic's own device generators, are clean in KLayout and Magic DRC, match their schematics in netgen LVS, and are simulated from their capacitance-only extractions in every bench. The bias reference, the detector and the test bus stay schematic, with junction areas and estimated wire loads. The test decoder is SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and every bench simulates its routed netlist of sky130_fd_sc_hd cells, with the cells extracted from the kit's layout and the routed wires' capacitance from the flow's SPEF (doc/test_decoder.rst).
 
+
+The datasheet, doc/datasheet.rst, is the reference for the IP. It gives the pins, the operating conditions, the key parameters over the corners and mismatch with the view and run behind each figure, the main curves, the Verilog-A model with its fitted parameters at every corner, and the layouts.
+
 ```
                    off core                 coexist_lna
  50 ohm source --- Lg, Q = 8 ---RFIN--> lna_core ---------------------------------OUT--> mixer gates
@@ -97,22 +100,26 @@ make sim        # the whole circuit at typical, from the supply ramp through eve
 make test       # pytest of the measurement code, the layout and the decoder flow, then signoff run on each configuration in signoff/
 make layout     # build/gds/lna_core.gds, bias_mirror.gds and rail_filter.gds from layout/draw.py
 make flow       # the decoder through OpenROAD, and its routed netlist build/flow/test_decoder.spice
+make model      # build/model/lna.osdi from model/lna.va with OpenVAF
 make crossings  # records outside CI, written into doc/
 make mismatch
 make settling
+make model-records
+make curves MODEL=build/records/model/curves   # the datasheet's curves, after make mismatch and make model-records
 make pictures
 ```
 
-The targets build a Python environment in build/venv from requirements.txt on first use. They need ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the design machines. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints at the end.
+The targets build a Python environment in build/venv from requirements.txt on first use. They need ngspice, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts under FLOW_HOME, the sky130A PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the design machines. `signoff` is a tool that this project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which `make test` prints at the end.
 
 | folder | contents |
 |---|---|
 | cells | one subcircuit per analog block, and the top level |
+| model | the Verilog-A model of the LNA |
 | rtl | the test decoder and its Icarus testbench |
 | flow | the decoder's OpenROAD configuration, its SDC, the flow and timing scripts, and the netlist generator |
 | layout | the layout script, its device list for Magic's generators, one drawing module per drawn cell, and the picture script |
-| benches | ngspice testbenches, the common harness, the loop, logic, flow and record commands, and the post-processing of the compression, stability and system benches |
-| measure | Python measurement code for raw files, reflection, stability and compression |
+| benches | ngspice testbenches, the common harness, the loop, model, logic, flow, record, curve and datasheet commands, and the post-processing of the compression, stability and system benches |
+| measure | Python measurement code for raw files, reflection, stability, compression and the model's fit |
 | tests | pytest cases of the measurement code, their inputs, and the planted faults |
 | signoff | sign-off configurations, the specification's limits and the pending list |
-| doc | design review, the records made outside CI, layout pictures, and notes on each design failure met |
+| doc | the datasheet, the design review, the test decoder's description, the records made outside CI, curves and layout pictures, and notes on each design failure met |
