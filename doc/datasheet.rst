@@ -201,7 +201,35 @@ The model contains the following.
 
 The model bench (benches/model.py) runs the whole circuit at its corner through the ac, noise, compression and supply decks, with the drawn cells extracted. It fits rin and cin to the input impedance, gm, rout, gout and cout to the gain and the output admittance, rrail and crail to the supply ripple, en to the noise figure, and a2, a3 and vedge together to the eight compression levels and OUT's DC shift. A second fit of the compression corrects for the difference between the first fitted model and its Python copy. The fitted model is then run through the same decks, and the bench prints its gain error at 2.44 GHz against the transistors together with the model's own least gain, S11, NF and P1dB, which rows of their own hold to the specification's limits.
 
-The fitted parameters of the CI run are listed under Key parameters (table Fitted model parameters). The page Model records holds gain and S11 from 1 to 5 GHz, two-tone IIP3 and P1dB across the band on the fitted model at each corner, made by ``make model-records``.
+The fitted parameters of the CI run are listed under Key parameters (table Fitted model parameters). The page Model records holds gain and S11 from 1 to 5 GHz, two-tone IIP3 and P1dB across the band on the fitted model at each corner. The figures below are the fitted model's, from ``make model-records`` on commit c4d9a36, outside CI.
+
+.. list-table:: Linearity of the fitted model
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+   * - Two-tone IIP3, 2.44 and 2.445 GHz
+     - -9.87
+     - -9.88
+     - -10.82
+     - -9.89
+     - dBm
+   * - Input P1dB, least over 2.4 to 2.4835 GHz
+     - -18.86
+     - -19.05
+     - -17.90
+     - -17.63
+     - dBm
+   * - S11 at most -8 dB
+     - 2.26 to 2.63
+     - 2.28 to 2.65
+     - 2.25 to 2.63
+     - 2.26 to 2.62
+     - GHz
 
 Test decoder
 ============
@@ -240,3 +268,34 @@ lna_core, bias_mirror and rail_filter are drawn by layout/draw.py from Magic's d
 .. figure:: layout_rail_filter.png
 
    rail_filter, from build/gds/rail_filter.gds (``make pictures``).
+
+Sign-off
+========
+
+The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows. lna_core.toml, bias_mirror.toml and rail_filter.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone.
+
+.. list-table:: Sign-off on a clean clone of commit 8bc4227
+   :header-rows: 1
+
+   * - Configuration
+     - ``signoff run``
+     - ``signoff run --release``
+     - Planted fault caught
+   * - signoff/lna.toml
+     - PASS, 26 of 26 spec items
+     - PASS
+     - open start-up leg (startup_zero), beta multiplier resistor ten times too long (model_gain_least), reserved code decoded as the detector (logic)
+   * - signoff/lna_core.toml
+     - PASS
+     - PASS
+     - open via in one replica cascode finger (lvs)
+   * - signoff/bias_mirror.toml
+     - PASS
+     - PASS
+     -
+   * - signoff/rail_filter.toml
+     - PASS
+     - PASS
+     -
+
+No row of the specification is pending. The whole-circuit bench takes about 105 s of CPU at one corner with the routed decoder, over the plan's budget of 60 s for one bench, while CI as a whole took 6 min.
