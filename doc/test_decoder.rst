@@ -119,7 +119,7 @@ The kit's cell SPICE has no junction areas. Every kit cell of the routed netlist
 Results
 -------
 
-The figures below were run by hand on this branch with ``signoff sim signoff/lna.toml logic`` and ``signoff sim signoff/lna.toml flow``, outside CI.
+The figures below were run by hand on commit 7ef22e1 with ``signoff sim signoff/lna.toml logic`` and ``signoff sim signoff/lna.toml flow``, outside CI.
 
 .. list-table::
    :header-rows: 1
