@@ -54,16 +54,31 @@ def _levels(input_dbm, output_peak):
     return input_dbm, output_peak
 
 
+def _gains(input_dbm, output_peak):
+    """Levels, available powers in mW and output peak per square root of milliwatt."""
+    input_dbm, output_peak = _levels(input_dbm, output_peak)
+    power = 10 ** (input_dbm / 10)
+    return input_dbm, power, output_peak / np.sqrt(power)
+
+
+def _extrapolated(power, gain):
+    # for a cubic the gain ratio is 1 - k P, so a line through the two lowest levels is exact
+    return float((gain[0] * power[1] - gain[1] * power[0]) / (power[1] - power[0]))
+
+
 def small_signal_gain(input_dbm, output_peak):
     """Output peak per square root of available milliwatt, extrapolated to zero input from the two lowest levels.
 
-    The lowest level itself is already a little compressed. For a cubic the gain ratio is 1 - k P, so the
-    extrapolation is exact there.
+    The lowest level itself is already a little compressed, so it is not taken as the small-signal gain.
     """
-    input_dbm, output_peak = _levels(input_dbm, output_peak)
-    power = 10 ** (input_dbm / 10)
-    gain = output_peak / np.sqrt(power)
-    return float((gain[0] * power[1] - gain[1] * power[0]) / (power[1] - power[0]))
+    _, power, gain = _gains(input_dbm, output_peak)
+    return _extrapolated(power, gain)
+
+
+def gain_drop_db(input_dbm, output_peak):
+    """Gain at each level below the small-signal gain of small_signal_gain, in dB."""
+    _, power, gain = _gains(input_dbm, output_peak)
+    return 20 * np.log10(_extrapolated(power, gain) / gain)
 
 
 def input_p1db(input_dbm, output_peak):
@@ -72,10 +87,8 @@ def input_p1db(input_dbm, output_peak):
     The small-signal gain is that of small_signal_gain. For a cubic the interpolation of k between the
     bracketing levels is exact too.
     """
-    input_dbm, output_peak = _levels(input_dbm, output_peak)
-    power = 10 ** (input_dbm / 10)
-    gain = output_peak / np.sqrt(power)
-    small_signal = small_signal_gain(input_dbm, output_peak)
+    input_dbm, power, gain = _gains(input_dbm, output_peak)
+    small_signal = _extrapolated(power, gain)
     drop = 20 * np.log10(small_signal / gain)
     beyond = np.nonzero(drop >= 1)[0]
     if beyond.size == 0:

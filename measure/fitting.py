@@ -226,15 +226,10 @@ def steady_state(core, amplitudes, frequency, periods=4, points=64, analysed=2):
 
 def small_signal_drop_db(input_dbm, output_peak):
     """Gain at each level below the small-signal gain extrapolated from the two lowest levels, in dB."""
-    power = 10 ** (np.asarray(input_dbm, dtype=float) / 10)
-    output_peak = np.asarray(output_peak, dtype=float)
-    if output_peak.shape != power.shape or power.size < 2 or np.any(np.diff(power) <= 0):
-        raise FitError("levels and outputs differ in count, or the levels do not rise")
-    if not np.all(np.isfinite(output_peak)) or np.any(output_peak <= 0):
-        raise FitError("an output amplitude is missing or not positive")
-    gain = output_peak / np.sqrt(power)
-    small_signal = (gain[0] * power[1] - gain[1] * power[0]) / (power[1] - power[0])
-    return 20 * np.log10(small_signal / gain)
+    try:
+        return compression.gain_drop_db(input_dbm, output_peak)
+    except compression.CompressionError as error:
+        raise FitError(str(error)) from None
 
 
 def predicted(core, input_dbm, gate_per_emf, frequency):

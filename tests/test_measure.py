@@ -340,3 +340,12 @@ def test_worst_of_nothing_fails():
 def test_worst_with_a_missing_value_fails():
     with pytest.raises(ValueError):
         figures.worst([1.0, float("nan")], "max")
+
+
+def test_gain_drop_of_a_known_cubic():
+    levels = [-40, -32, -28, -26, -24, -22, -19, -16]
+    power = 10 ** (np.array(levels) / 10)
+    drop = compression.gain_drop_db(levels, 3.0 * np.sqrt(power) * (1 - 5 * power))
+    assert np.allclose(drop, -20 * np.log10(1 - 5 * power), atol=1e-9)
+    with pytest.raises(compression.CompressionError):
+        compression.gain_drop_db(levels[:2], [0.1, 0.2])
