@@ -36,11 +36,10 @@ Lfeed feed vdd 1n
 Rdrive source pin 1k
 .ends
 
-* TEST at 00, ATEST on the tester's 0.9 V through 1 Mohm
+* TEST at 00, ATEST on a 10 Mohm voltmeter
 .subckt bus_off test1 test0 atest
 Vlow low 0 0
 Xdrive1 low test1 pin_driver
 Xdrive0 low test0 pin_driver
-Vtester tester 0 0.9
-Rtester atest tester 1meg
+Rmeter atest 0 10meg
 .ends

@@ -5,7 +5,8 @@ startup bench: power-up and restart from a forced zero-current state
 * supply ramp, 0 to 1 us
 Vsupply source 0 pwl(0 0 1u {vdd})
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xenable source en pin_driver
 
 * test bus off
 Xidle test1 test0 atest bus_off

@@ -13,7 +13,8 @@ Vtest1 drive1 0 pwl(0 0 2.52u 0 2.521u {vdd})
 Vtest0 drive0 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.52u {vdd} 2.521u 0 2.72u 0 2.721u {vdd})
 Xdrive1 drive1 test1 pin_driver
 Xdrive0 drive0 test0 pin_driver
-Xdut vdd 0 rfin out test1 test0 atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xenable source en pin_driver
 
 * tester: a 0.9 V hold through 100 ohm, opened in code 10 to leave a 10 Mohm voltmeter
 Vhold hold 0 0.9

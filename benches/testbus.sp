@@ -12,16 +12,18 @@ Xdrive0 drive0 test0 pin_driver
 * coexist_lna's leaf cells wired here, so that lna_core is a top-level instance whose
 * VDDF pin current (M1's drain current) .probe can read, drawn or not
 Xfilter vdd vddf 0 rail_filter
-Xref vdd pb 0 bias_ref
-Xmirror vdd pb vbg vb2 vbd 0 bias_mirror
+Xref vdd pb on on_b 0 bias_ref
+Xmirror vdd pb vbg vb2 vbd on on_b 0 bias_mirror
 Xcore rfin vbg vb2 vddf out rep 0 lna_core
 Xdetector out vbd det vdd 0 detector
-Xbus rep det atest en_rep en_rep_b en_det en_det_b vdd 0 test_bus
-Xdecoder test0 test1 en_rep en_rep_b en_det en_det_b vdd 0 test_decoder
+Xbus rep det atest en_rep en_rep_b en_det en_clamp vdd 0 test_bus
+Xdecoder test0 test1 en on on_b en_rep en_rep_b en_det en_clamp vdd 0 test_decoder
+Xenable source en pin_driver
 .probe i(Xcore,4)
 
-* tester holds ATEST
-Vatest atest 0 0.9
+* tester holds ATEST in code 01 and lets go of it with the bus off
+Vatest tester 0 0.9
+Rtester tester atest 1m
 
 Vrf emf 0 dc 0 ac 2
 Rsource emf a 50
@@ -29,7 +31,7 @@ Xlg a rfin gate_inductor
 Xmixer out mixer_load
 
 .control
-save v(out) i(vatest) xcore:vddf#branch
+save v(out) v(atest) i(vatest) xcore:vddf#branch
 
 * replica selected
 op
@@ -47,9 +49,10 @@ set gain_on = "$&gain_on"
 
 * bus off
 alter vtest0 dc = 0
+alter rtester = 1e12
 op
-let atest_off_current_na = -i(vatest)*1e9
-print atest_off_current_na
+let atest_off_v = v(atest)
+print atest_off_v
 ac lin 1 2.44e9 2.44e9
 let gain_step_db = $gain_on - db(v(out))
 echo "gain_step_db = $&gain_step_db"

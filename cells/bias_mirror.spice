@@ -1,4 +1,4 @@
-.subckt bias_mirror VDD PB VBG VB2 VBD VSS
+.subckt bias_mirror VDD PB VBG VB2 VBD ON ON_B VSS
 
 * diode replica of one M1 finger
 XMPR1 REPLICA_GATE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -27,6 +27,12 @@ XMBOOST VDD REPLICA_GATE VB2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9
 * detector bias
 XMPD VBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMDD VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down clamps
+XMOFF_RG REPLICA_GATE ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFF_VBG VBG ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFF_VB2 VB2 ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFF_VBD VBD ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * supply filters
 * XCRG and XCVBG are two units each, since the MIM generator in Magic draws no side

@@ -8,14 +8,14 @@
 * routed decoder, written by flow/run.sh
 .include ../build/flow/test_decoder.spice
 
-.subckt coexist_lna VDD VSS RFIN OUT TEST1 TEST0 ATEST
+.subckt coexist_lna VDD VSS RFIN OUT TEST1 TEST0 EN ATEST
 
 Xfilter VDD VDDF VSS rail_filter
-Xref VDD PB VSS bias_ref
-Xmirror VDD PB VBG VB2 VBD VSS bias_mirror
+Xref VDD PB ON ON_B VSS bias_ref
+Xmirror VDD PB VBG VB2 VBD ON ON_B VSS bias_mirror
 Xcore RFIN VBG VB2 VDDF OUT REP VSS lna_core
 Xdetector OUT VBD DET VDD VSS detector
-Xbus REP DET ATEST EN_REP EN_REP_B EN_DET EN_DET_B VDD VSS test_bus
-Xdecoder TEST0 TEST1 EN_REP EN_REP_B EN_DET EN_DET_B VDD VSS test_decoder
+Xbus REP DET ATEST EN_REP EN_REP_B EN_DET EN_CLAMP VDD VSS test_bus
+Xdecoder TEST0 TEST1 EN ON ON_B EN_REP EN_REP_B EN_DET EN_CLAMP VDD VSS test_decoder
 
 .ends

@@ -9,105 +9,115 @@ module test_decoder_tb;
     RESERVED = 2'b11
   } code_t;
 
-  logic [1:0] test;
-  logic en_rep, en_rep_b, en_det, en_det_b;
-  logic [3:0] outputs;
+  // inputs as {EN, TEST1, TEST0}
+  logic [2:0] inputs;
+  logic on, on_b, en_rep, en_rep_b, en_det, en_clamp;
+  logic [5:0] outputs;
   int failures = 0;
   int checks = 0;
 
   test_decoder dut (
-    .TEST0(test[0]),
-    .TEST1(test[1]),
+    .TEST0(inputs[0]),
+    .TEST1(inputs[1]),
+    .EN(inputs[2]),
+    .ON(on),
+    .ON_B(on_b),
     .EN_REP(en_rep),
     .EN_REP_B(en_rep_b),
     .EN_DET(en_det),
-    .EN_DET_B(en_det_b)
+    .EN_CLAMP(en_clamp)
   );
 
-  assign outputs = {en_rep, en_rep_b, en_det, en_det_b};
+  assign outputs = {on, on_b, en_rep, en_rep_b, en_det, en_clamp};
 
-  // reference model, {EN_REP, EN_REP_B, EN_DET, EN_DET_B}
-  function automatic logic [3:0] expected(input logic [1:0] code);
-    case (code)
-      BUS_OFF:  return 4'b0101;
-      REPLICA:  return 4'b1001;
-      DETECTOR: return 4'b0110;
-      RESERVED: return 4'b0101;
-      default:  return 4'bxxxx;
+  // reference model, {ON, ON_B, EN_REP, EN_REP_B, EN_DET, EN_CLAMP}
+  function automatic logic [5:0] expected(input logic [2:0] state);
+    if (state[2] === 1'b0)
+      return 6'b010101;
+    case (state[1:0])
+      BUS_OFF:  return 6'b100101;
+      REPLICA:  return 6'b101000;
+      DETECTOR: return 6'b100110;
+      RESERVED: return 6'b100101;
+      default:  return 6'bxxxxxx;
     endcase
   endfunction
 
-  function automatic string bits(input logic [1:0] value);
-    return $sformatf("%b%b", value[1], value[0]);
+  function automatic string bits(input logic [2:0] value);
+    return $sformatf("EN %b TEST %b%b", value[2], value[1], value[0]);
   endfunction
 
   task automatic check(input string step);
     checks++;
     if ($isunknown(outputs)) begin
       failures++;
-      $display("error: %s: TEST %s gives unknown outputs %b", step, bits(test), outputs);
-    end else if (outputs !== expected(test)) begin
+      $display("error: %s: %s gives unknown outputs %b", step, bits(inputs), outputs);
+    end else if (outputs !== expected(inputs)) begin
       failures++;
-      $display("error: %s: TEST %s gives %b, expected %b", step, bits(test), outputs, expected(test));
+      $display("error: %s: %s gives %b, expected %b", step, bits(inputs), outputs, expected(inputs));
     end
   endtask
 
-  // A known TEST must never leave an output unknown, even between checks. The
+  // Known inputs must never leave an output unknown, even between checks. The
   // outputs are sampled 1 ps after each change, since a complement passes through
   // X for a delta cycle while the zero-delay assigns settle.
   always @(outputs) begin
     #1ps;
-    if (!$isunknown(test) && $isunknown(outputs)) begin
+    if (!$isunknown(inputs) && $isunknown(outputs)) begin
       failures++;
-      $display("error: at %0t ns TEST %s gives unknown outputs %b", $time, bits(test), outputs);
+      $display("error: at %0t ns %s gives unknown outputs %b", $time, bits(inputs), outputs);
     end
   end
 
   localparam logic [0:3] LEVELS = 4'b01xz;
-  logic [1:0] state;
-  logic [1:0] unknown_states[$];
+  logic [2:0] state;
+  logic [2:0] unknown_states[$];
 
   initial begin
+    // one input at X or Z, the others known
     // Icarus reads $isunknown of a variable select of a parameter as 1, so the
     // state is copied into a variable before it is tested.
-    for (int high = 0; high < 4; high++)
-      for (int low = 0; low < 4; low++) begin
-        state = {LEVELS[high], LEVELS[low]};
-        if ($isunknown(state))
+    for (int position = 0; position < 3; position++)
+      for (int level = 2; level < 4; level++)
+        for (int known = 0; known < 4; known++) begin
+          state = 3'b000;
+          state[position] = LEVELS[level];
+          state[(position + 1) % 3] = known[0];
+          state[(position + 2) % 3] = known[1];
           unknown_states.push_back(state);
-      end
+        end
 
     // power-on, register not yet reset
-    test = 2'bxx;
+    inputs = 3'bxxx;
     #10;
-    test = 2'bzz;
+    inputs = 3'bzzz;
     #10;
 
-    // SoC reset holds TEST at 00
-    test = BUS_OFF;
+    // SoC reset holds EN and TEST at 0
+    inputs = 3'b000;
     #10;
     check("reset");
 
-    // every code after every code
-    for (int from = 0; from < 4; from++) begin
-      for (int to = 0; to < 4; to++) begin
-        test = from[1:0];
+    // every input combination after every other
+    for (int from = 0; from < 8; from++) begin
+      for (int to = 0; to < 8; to++) begin
+        inputs = from[2:0];
         #10;
-        check($sformatf("code %s", bits(from[1:0])));
-        test = to[1:0];
+        check($sformatf("from %s", bits(from[2:0])));
+        inputs = to[2:0];
         #10;
-        check($sformatf("code %s to %s", bits(from[1:0]), bits(to[1:0])));
+        check($sformatf("from %s to %s", bits(from[2:0]), bits(to[2:0])));
       end
     end
 
-    // every code after every partly or wholly unknown TEST
+    // every input combination after an X or Z on each input in turn
     foreach (unknown_states[index]) begin
-      for (int to = 0; to < 4; to++) begin
-        test = unknown_states[index];
+      for (int to = 0; to < 8; to++) begin
+        inputs = unknown_states[index];
         #10;
-        test = to[1:0];
+        inputs = to[2:0];
         #10;
-        check($sformatf("TEST %s to %s", bits(unknown_states[index]), bits(to[1:0])));
+        check($sformatf("from %s to %s", bits(unknown_states[index]), bits(to[2:0])));
       end
     end
 
