@@ -1,9 +1,9 @@
 .subckt lna_core RFIN VBG VB2 VDDF OUT REP VSS
 
 * input coupling and gate bias
-* Rgb near 30 kohm keeps Rgb x Cdc near 0.1 us for start-up, and adds about 4 ohm at RFIN.
-XCdc_1 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCdc_2 GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Rgb near 30 kohm with one Cdc unit near 1.5 pF keeps the gate's time constant near
+* 50 ns for start-up, and adds about 4 ohm at RFIN.
+XCdc GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRgb VBG GATE VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * M1, 20 fingers of 4.5/0.3
