@@ -8,25 +8,50 @@ from measure import compression, figures, rawfile
 
 FREQUENCY = 2.44e9
 PERIODS = 20
-WINDOW_ENDS = {"00": 2.4e-6, "01": 2.52e-6, "10": 2.72e-6, "11": 2.84e-6}
+WINDOW_ENDS = {"00": 2.4e-6, "01": 2.51e-6, "11": 2.64e-6, "10": 2.88e-6}
 TESTER_HOLD = 0.9
 
-# the replica carries about 85 uA at tt and at least half of that at any corner, and an off bus leaks nanoamperes
+# the tester holds ATEST at 0 V until here, while VDD comes up
+RAMP_END = 0.3e-6
+
+# the replica carries about 85 uA at tt and at least half of that at any corner,
+# and nothing may flow from a grounded ATEST while VDD is low
 REPLICA_FLOOR_UA = 20.0
-LEAKAGE_CEILING_UA = 1.0
+RAMP_CEILING_UA = 1.0
+
+# an ATEST clamp that works leaves millivolts on the tester's line
+CLAMPED_CEILING_V = 0.02
+
+# Readings must have stopped moving by the window's end. The code edges move M1's current
+# by about 1 % per us for a few tens of ns, and a bias still settling moves several times
+# faster. DET recovers from the tester's line with a time constant near 0.1 us, so 5 mV per
+# us leaves 0.5 mV, under the 0.87 mV that moves the detector's gain estimate by 1 dB.
+DRIFT_GAP = 40e-9
+BIAS_DRIFT_CEILING = 0.03e6
+DET_DRIFT_CEILING = 5e-3 * 1e6
 
 
 def value_at(plot, name, time):
     return float(np.interp(time, plot["time"], plot[name]))
 
 
-def window(plot, end):
-    keep = (plot["time"] > end - (PERIODS + 1) / FREQUENCY) & (plot["time"] <= end + 1e-15)
+def window(plot, end, periods=PERIODS):
+    keep = (plot["time"] > end - (periods + 1) / FREQUENCY - DRIFT_GAP) & (plot["time"] <= end + 1e-15)
     return {name: vector[keep] for name, vector in plot.items()}
 
 
+def ramp_checks(plot):
+    """Current from the grounded ATEST pin while VDD comes up. Returns the failures."""
+    during = plot["time"] <= RAMP_END
+    worst_ua = 1e6 * float(np.max(np.abs(plot["i(vhold)"][during])))
+    print(f"ramp_atest_ua = {worst_ua:.4f}")
+    if worst_ua > RAMP_CEILING_UA:
+        return [f"ramp: {worst_ua:.2f} uA flows from the grounded ATEST pin while VDD is low"]
+    return []
+
+
 def code_checks(plot, vdd):
-    """Each code's enables as seen at ATEST. Returns the failures."""
+    """Each code's enables as seen at ATEST, and each reading's drift. Returns the failures."""
     failures = []
     for code, end in WINDOW_ENDS.items():
         for pin, level in zip(("v(test1)", "v(test0)"), code):
@@ -38,16 +63,27 @@ def code_checks(plot, vdd):
         print(f"code_{code}_atest_v = {atest:.4f}")
         print(f"code_{code}_det_v = {det:.4f}")
         print(f"code_{code}_tester_ua = {tester_ua:.4f}")
+
+        part = window(plot, end)
+        drop = part["v(xdut.vddf)"] - part["v(out)"]
+        bias_drift = compression.drift(part["time"], drop, FREQUENCY, PERIODS, DRIFT_GAP)
+        bias_drift /= compression.mean_level(part["time"], drop, FREQUENCY, PERIODS)
+        print(f"code_{code}_bias_drift_pct_per_us = {bias_drift * 1e-4:.4f}")
+        if abs(bias_drift) > BIAS_DRIFT_CEILING:
+            failures.append(f"code {code}: M1's current still moves {bias_drift * 1e-4:.2f} % per us")
+
         if code == "10":
-            if abs(det - TESTER_HOLD) < 0.2:
-                failures.append(f"code 10: DET at {det:.3f} V is too near the tester's hold to tell the two apart")
-            if abs(atest - det) > 0.05:
-                failures.append(f"code 10: ATEST {atest:.3f} V does not follow DET {det:.3f} V")
+            det_drift = compression.drift(part["time"], part["v(xdut.det)"], FREQUENCY, PERIODS, DRIFT_GAP)
+            print(f"code_10_det_drift_mv_per_us = {det_drift * 1e-3:.4f}")
+            if abs(det_drift) > DET_DRIFT_CEILING:
+                failures.append(f"code 10: DET still moves {det_drift * 1e-3:.3f} mV per us")
+            if abs(atest - det) > 0.005:
+                failures.append(f"code 10: ATEST {atest:.4f} V does not follow DET {det:.4f} V")
         elif code == "01":
             if tester_ua < REPLICA_FLOOR_UA:
                 failures.append(f"code 01: {tester_ua:.2f} uA reaches the tester, so the replica is not on the bus")
-        elif abs(tester_ua) > LEAKAGE_CEILING_UA:
-            failures.append(f"code {code}: {tester_ua:.2f} uA flows at the held pin, so the bus is not isolated")
+        elif atest > CLAMPED_CEILING_V:
+            failures.append(f"code {code}: ATEST sits at {atest:.3f} V, so the clamp does not hold it")
     return failures
 
 
@@ -63,7 +99,7 @@ def main():
         print(f"code_{code}_gain_db = {gain:.3f}")
         gains.append(gain)
 
-    failures = code_checks(plot, vdd)
+    failures = ramp_checks(plot) + code_checks(plot, vdd)
     for failure in failures:
         print(f"check failed: {failure}")
     print(f"check_failures = {len(failures)}")

@@ -37,6 +37,19 @@ def mean_level(time, signal, frequency, periods):
     return float(np.mean(_last_periods(time, signal, frequency, periods)[1]))
 
 
+def drift(time, signal, frequency, periods, gap):
+    """Slope of a waveform's mean level, from its last whole periods against those ending gap earlier."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if gap <= 0:
+        raise CompressionError("the gap must be positive")
+    earlier = time <= time[-1] - gap
+    if np.count_nonzero(earlier) < 2:
+        raise CompressionError("the record is shorter than the gap")
+    late = mean_level(time, signal, frequency, periods)
+    early = mean_level(time[earlier], signal[earlier], frequency, periods)
+    return (late - early) / gap
+
+
 def gain_db(time, output, emf, frequency, periods):
     """Voltage gain from the available source voltage, half the source EMF, over the last whole periods."""
     return 20 * np.log10(fundamental(time, output, frequency, periods) / (fundamental(time, emf, frequency, periods) / 2))

@@ -349,3 +349,21 @@ def test_gain_drop_of_a_known_cubic():
     assert np.allclose(drop, -20 * np.log10(1 - 5 * power), atol=1e-9)
     with pytest.raises(compression.CompressionError):
         compression.gain_drop_db(levels[:2], [0.1, 0.2])
+
+
+def test_drift_of_a_ramp_under_a_tone():
+    frequency = 2.44e9
+    time = np.arange(0, 100e-9, 1 / (64 * frequency))
+    for sign in (1, -1):
+        signal = 0.5 + sign * 2e3 * time + 0.1 * np.sin(2 * np.pi * frequency * time)
+        assert compression.drift(time, signal, frequency, 20, 40e-9) == pytest.approx(sign * 2e3, rel=1e-3)
+    assert compression.drift(time, np.full_like(time, 0.5), frequency, 20, 40e-9) == pytest.approx(0, abs=1e-9)
+
+
+def test_drift_needs_a_record_longer_than_its_gap():
+    frequency = 2.44e9
+    time = np.arange(0, 20e-9, 1 / (64 * frequency))
+    with pytest.raises(compression.CompressionError):
+        compression.drift(time, np.ones_like(time), frequency, 20, 40e-9)
+    with pytest.raises(compression.CompressionError):
+        compression.drift(time, np.ones_like(time), frequency, 2, 0)

@@ -1,0 +1,52 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches.system_post import FREQUENCY, PERIODS
+from measure import compression, rawfile
+
+# window ends: power-down from the operating point, 1.4 us after EN rises, 0.17 us after it falls
+WINDOW_ENDS = {"off": 30e-9, "on": 1.43e-6, "off_again": 1.6e-6}
+
+# power-down must take at least this much off the normal gain
+ISOLATION_FLOOR_DB = 30.0
+
+# the supply current at the operating point in power-down, with the margin of the powerdown bench's own row
+OFF_CURRENT_CEILING_UA = 1.0
+
+
+def gain_at(plot, end):
+    keep = (plot["time"] > end - (PERIODS + 1) / FREQUENCY) & (plot["time"] <= end + 1e-15)
+    return compression.gain_db(plot["time"][keep], plot["v(out)"][keep], plot["v(emf)"][keep], FREQUENCY, PERIODS)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    plot = rawfile.last(folder / "modes.raw", "Transient Analysis")
+
+    gains = {mode: gain_at(plot, end) for mode, end in WINDOW_ENDS.items()}
+    for mode, gain in gains.items():
+        print(f"{mode}_gain_db = {gain:.3f}")
+
+    failures = []
+    for mode in ("off", "off_again"):
+        isolation = gains["on"] - gains[mode]
+        if isolation < ISOLATION_FLOOR_DB:
+            failures.append(f"{mode}: power-down takes only {isolation:.1f} dB off the gain")
+    off_ua = -1e6 * float(np.interp(WINDOW_ENDS["off"], plot["time"], plot["i(vsupply)"]))
+    print(f"off_supply_ua = {off_ua:.4f}")
+    if off_ua > OFF_CURRENT_CEILING_UA:
+        failures.append(f"off: the supply draws {off_ua:.3f} uA in power-down")
+
+    for failure in failures:
+        print(f"check failed: {failure}")
+    print(f"check_failures = {len(failures)}")
+    if failures:
+        sys.exit(1)
+    print(f"gain_db = {gains['on']:.3f}")
+
+
+if __name__ == "__main__":
+    main()
