@@ -1,37 +1,61 @@
 Test decoder
 ============
 
-The test decoder turns the two TEST pins into the gate drives of the test bus. It is static logic with no register. TEST is written by an SoC register clocked at 32 MHz, and the SoC holds it at 00 during reset, so the bus is off from power-up. The decoder is written in SystemVerilog (rtl/test_decoder.sv), synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd, and the routed netlist is the decoder of every analog bench.
+The test decoder turns EN and the two TEST pins into the power-down controls of the bias and the gate drives of the test bus. It is static logic with no register. EN and TEST are written by an SoC register clocked at 32 MHz, and the SoC holds them at 0 during reset, so the IP comes up powered down with the bus off. The decoder is written in SystemVerilog (rtl/test_decoder.sv), synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd, and the routed netlist is the decoder of every analog bench.
 
 .. list-table::
    :header-rows: 1
 
-   * - TEST1 TEST0
+   * - EN
+     - TEST1 TEST0
      - Selects
+     - ON
+     - ON_B
      - EN_REP
      - EN_REP_B
      - EN_DET
-     - EN_DET_B
-   * - 00
-     - bus off, also during SoC reset
+     - EN_CLAMP
+   * - 0
+     - any
+     - power-down, also during SoC reset
      - 0
      - 1
      - 0
      - 1
-   * - 01
+     - 0
+     - 1
+   * - 1
+     - 00
+     - bus off
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - 1
+     - 01
      - replica current to ATEST
      - 1
      - 0
-     - 0
      - 1
-   * - 10
+     - 0
+     - 0
+     - 0
+   * - 1
+     - 10
      - detector voltage to ATEST
+     - 1
+     - 0
      - 0
      - 1
      - 1
      - 0
-   * - 11
+   * - 1
+     - 11
      - bus off (reserved)
+     - 1
+     - 0
      - 0
      - 1
      - 0
@@ -40,33 +64,37 @@ The test decoder turns the two TEST pins into the gate drives of the test bus. I
 Ports
 -----
 
-The analog subcircuit keeps the port order of the hand-written decoder that it replaced.
-
 .. list-table::
    :header-rows: 1
 
    * - Port
      - Direction
      - Load or source
-   * - TEST0, TEST1
+   * - TEST0, TEST1, EN
      - input
      - SoC register through 1 kohm (the benches' pin_driver)
+   * - ON, ON_B
+     - output
+     - power-down switches and clamps of bias_ref and bias_mirror
    * - EN_REP, EN_DET
      - output
-     - nfet_01v8_lvt gate of the test bus, 17 fF
-   * - EN_REP_B, EN_DET_B
+     - nfet_01v8_lvt gates of the test bus, 17 fF each
+   * - EN_REP_B
      - output
-     - pfet_01v8_lvt gate of the test bus, 63 fF
+     - pfet_01v8_lvt gate of the replica's transmission gate, 63 fF
+   * - EN_CLAMP
+     - output
+     - gate of the ATEST clamp
    * - VDD, VSS
      - supply
      - shared 1.8 V rail
 
-The gate loads are the on-state capacitances of the test bus devices, taken from a small-signal run of the two gates at tt with their channels at 0.9 V.
+The gate loads of the test bus are the on-state capacitances of its devices, taken from a small-signal run of the gates at tt with their channels at 0.9 V. The SDC gives ON and ON_B 0.05 pF, above the gate area that they drive.
 
 Verification
 ------------
 
-The testbench (rtl/test_decoder_tb.sv) holds the decoder against a separate table of the four codes. It applies every code after every code, so each of the 16 transitions is checked, and it applies every code after each of the 12 TEST values that hold an X or a Z. The reset test starts from TEST at X and then Z, as before the SoC register is reset, and checks the outputs once reset holds TEST at 00. A monitor counts a failure whenever an output is X or Z while TEST is known. The bench makes 81 checks, and the logic bench (benches/logic.py) runs it in Icarus and prints its failure count. Icarus exits with 0 after a failed check, so the logic bench fails on a missing count line, a compile error or a count that differs from the bench's own error lines.
+The testbench (rtl/test_decoder_tb.sv) holds the decoder against a separate table of the five states. It applies every combination of EN, TEST1 and TEST0 after every other, so each of the 64 transitions is checked, and it applies every combination after each of the 24 input values that hold an X or a Z on one input while the others are known. The reset test starts from every input at X and then Z, as before the SoC register is reset, and checks the outputs once reset holds every input at 0. A monitor counts a failure whenever an output is X or Z while every input is known. The bench makes 321 checks, and the logic bench (benches/logic.py) runs it in Icarus and prints its failure count. Icarus exits with 0 after a failed check, so the logic bench fails on a missing count line, a compile error or a count that differs from the bench's own error lines.
 
 Flow
 ----
@@ -96,14 +124,14 @@ The kit has no 1.62 V slow library, so the slow corner is the 1.60 V one. flow/t
      - Value
    * - virtual clock soc_clock
      - 31.25 ns (32 MHz), uncertainty 0.2 ns setup and 0.05 ns hold
-   * - input delay of TEST0, TEST1
+   * - input delay of TEST0, TEST1, EN
      - 0.5 ns least, 10 ns greatest
    * - output delay of every output
      - 0 ns least, 10 ns greatest
    * - input drive
      - 1 kohm
    * - output loads
-     - 0.02 pF on EN_REP and EN_DET, 0.07 pF on EN_REP_B and EN_DET_B
+     - 0.02 pF on EN_REP, EN_DET and EN_CLAMP, 0.07 pF on EN_REP_B, 0.05 pF on ON and ON_B
    * - derates
      - 0.95 early and 1.05 late, on cell and net delays
 
@@ -119,66 +147,4 @@ The kit's cell SPICE has no junction areas. Every kit cell of the routed netlist
 Results
 -------
 
-The figures below were run by hand on commit 7ef22e1 with ``signoff sim signoff/lna.toml logic`` and ``signoff sim signoff/lna.toml flow``, outside CI.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - logic.failures
-     - 0 of 81 checks
-   * - flow.route_drc_errors
-     - 0
-   * - setup slack, slow
-     - 10.022 ns
-   * - hold slack, slow
-     - 0.995 ns
-   * - setup slack, fast
-     - 10.665 ns
-   * - hold slack, fast
-     - 0.640 ns
-   * - flow.worst_slack_ns
-     - 0.640 ns
-
-The routed decoder has 10 logic cells (four two-input gates and six port buffers) and 14 tap cells, with 64 transistors against the 16 of the hand-written decoder. ``make flow`` took 59 s.
-
-The benches that see the decoder were run with ``signoff sim`` at the named corners, with lna_core, bias_mirror, rail_filter and the decoder's kit cells extracted and the other cells schematic. The previous figures are those of the hand-written decoder.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Hand-written decoder
-     - Routed decoder
-   * - testbus.replica_error_pct
-     - tt
-     - -0.74488 %
-     - -0.74488 %
-   * - testbus.gain_step_db
-     - tt
-     - 0.00015 dB
-     - 0.00015 dB
-   * - power.total_mw
-     - tt
-     - 1.71 mW
-     - 1.7053 mW
-   * - system.gain_db
-     - tt
-     - 20.659 dB
-     - 20.66 dB
-   * - system.check_failures
-     - tt
-     - 0
-     - 0
-   * - system.gain_db
-     - ss_cold
-     - 20.26 dB
-     - 20.261 dB
-   * - system.check_failures
-     - ss_cold
-     - 0
-     - 0
-
-The testbus run was made without its mismatch samples (``--samples 0``). The whole-circuit bench takes about a third more CPU time with the routed decoder, which the note on that bench's CPU time describes.
+The logic bench's failure count, the routed DRC count and the slack at each corner are listed in the datasheet under Key parameters, from the CI run that the datasheet names.
