@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 OSDI := build/model/lna.osdi
 
-.PHONY: all deps sim layout flow model test pytest signoff pending crossings mismatch settling model-records pictures curves clean
+.PHONY: all deps sim layout flow model test pytest signoff pending crossings mismatch settling model-records pictures curves datasheet clean
 
 all: test
 
@@ -25,8 +25,14 @@ deps: $(VENV)/ready
 sim: deps layout flow model
 	signoff sim signoff/lna.toml system --corner tt
 
-layout: deps
-	python3 layout/draw.py
+# each drawn cell, redrawn when its drawing, its device list or the shared geometry changes
+DRAWN := lna_core bias_mirror rail_filter
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+layout: deps $(GDS)
+
+build/gds/%.gds: layout/%.py layout/%.tcl layout/draw.py layout/geometry.py layout/devices.tcl | deps
+	python3 layout/draw.py $*
 
 # routed decoder, rebuilt when the RTL, the flow or the list of extracted kit cells changes
 FLOW_NETLIST := build/flow/test_decoder.spice
@@ -60,20 +66,25 @@ crossings: deps layout flow model
 	python3 -m benches.records crossings -j $(JOBS)
 
 mismatch: deps layout flow model
-	python3 -m benches.records mismatch -j 8
+	python3 -m benches.records mismatch -j $(JOBS)
 
 settling: deps layout flow model
-	python3 -m benches.records settling -j 5
+	python3 -m benches.records settling -j $(JOBS)
 
 model-records: deps layout flow model
-	python3 -m benches.records model -j 2
+	python3 -m benches.records model -j $(JOBS)
 
 pictures: deps layout
 	python3 layout/pictures.py
 
 # datasheet curves outside CI, with MODEL=folder for the model's CSV files
 curves: deps layout flow model
-	python3 -m benches.curves $(if $(MODEL),--model $(MODEL))
+	python3 -m benches.curves -j $(JOBS) $(if $(MODEL),--model $(MODEL))
+
+# datasheet tables from the sign-off runs of a clean clone, RUN=that clone
+datasheet: deps
+	@test -n "$(RUN)" || { echo "RUN must name the clone in which .ci/run ran"; exit 1; }
+	python3 -m benches.datasheet $(RUN) --markdown build/datasheet_table.md
 
 clean:
 	rm -rf build

@@ -27,7 +27,6 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 STARTUP_CORNERS = ["tt", "ss_cold"]
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:green", "ff_cold": "tab:orange"}
 BAND_HZ = (2.4e9, 2.4835e9)
-JOBS = 2
 
 # supply ramp and forced zero-current hold of the startup bench
 RAMP_END = 1e-6
@@ -241,7 +240,7 @@ def write_decks():
     return benches
 
 
-def simulate():
+def simulate(jobs):
     project, limits, _ = records.configuration()
     benches = write_decks()
     benches += [bench for bench in project["bench"] if bench["name"] == "compression"]
@@ -253,7 +252,7 @@ def simulate():
         config = OUT / f"{corner}.toml"
         records.write_configuration(config, {**project, "bench": benches}, limits, [corners[corner]], [])
         print(f"signoff sim {config.relative_to(ROOT)} at {corner}", flush=True)
-        command, done = records.simulate(config.relative_to(ROOT), names, OUT / corner, JOBS)
+        command, done = records.simulate(config.relative_to(ROOT), names, OUT / corner, jobs)
         problems = records.failures(done.stdout, corner)
         if done.returncode != 0 or problems:
             sys.exit(f"{corner}: signoff sim exited with {done.returncode}: {' '.join(problems)}; see {OUT / corner / 'sim.log'}")
@@ -513,6 +512,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", type=Path, help="folder of the model's CORNER_gain.csv and CORNER_compression.csv")
     parser.add_argument("--replot", action="store_true", help="plot the runs already in build/curves")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
     arguments = parser.parse_args()
     model_folder = arguments.model and arguments.model.resolve()
     if model_folder and model_folder.is_relative_to(ROOT):
@@ -529,7 +529,7 @@ def main():
                 raise CurveError(f"{OUT / 'runs.json'} is missing; run make curves")
             runs = json.loads((OUT / "runs.json").read_text())
         else:
-            runs = simulate()
+            runs = simulate(arguments.jobs)
         vdd = {corner["name"]: corner["vdd"] for corner in limits["corner"]}
         log = {}
         for corner in CORNERS:
