@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and a second reading of the plan and the specification found four more cases. The plan's sections on layout, the logic flow, the model and the planted faults had a review of their own when they were written, and the first cut of the whole circuit was reviewed again before the core was drawn. Each finding below was worked through on the plan's own numbers or on the named run. The table keeps the failing case, how serious it is, what was changed, and the test or run that now covers it. No limit of the specification was eased to answer any of them.
+The architecture was reviewed before design work began, and a second reading of the architecture and the specification found four more cases. The architecture's sections on layout, the logic flow, the model and the planted faults had a review of their own when they were written, and the first cut of the whole circuit was reviewed again before the core was drawn. Each finding below was worked through on the architecture's own numbers or on the named run. The table keeps the failing case, how serious it is, what was changed, and the test or run that now covers it. No limit of the specification was eased to answer any of them.
 
-Findings on the plan
---------------------
+Findings on the architecture
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -94,8 +94,8 @@ Cases from the second reading
      - The system bench checks that ATEST follows DET in code 10, takes the replica's current in code 01 and is isolated in codes 00 and 11, and it prints no gain_db when a check fails.
      - The function and function_tt rows, and the system_checks row of the project's own configuration.
 
-Findings on the plan's layout, logic and model
-----------------------------------------------
+Findings on the architecture's layout, logic and model
+------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ Findings on the plan's layout, logic and model
    * - R11
      - Cdc's bottom plates and the gate wiring raise the input capacitance once the core is extracted, so 20.5 nH resonates below the band. The extracted core read 256 fF at RFIN against 193 fF on the schematic, and S11 of -4.9 dB at tt.
      - serious
-     - The harness's gate inductor is 16.6 nH, found by a sweep on the extracted core. It lies just under the plan's 17 to 24 nH, since the input capacitance is near the top of its budget. The failure note on the extracted input match gives the sweep.
+     - The harness's gate inductor is 16.6 nH, found by a sweep on the extracted core. It lies just under the architecture's 17 to 24 nH, since the input capacitance is near the top of its budget. The failure note on the extracted input match gives the sweep.
      - The s11 and nf rows on the extracted core at every corner.
    * - R12
      - The model's gain error is a fitting residual, so a circuit slip moves the core and the fitted model together.
@@ -203,6 +203,6 @@ Findings on the first cut
 Mismatch
 --------
 
-Finding R5 asks for one 20-sample run of the testbus bench at ss_cold on the schematic, outside CI. It was run as ``signoff sim signoff/lna.toml testbus --corner ss_cold --samples 20`` on the cells of the commit that carries this section, with the sign-off command's fixed seeds. On the schematic, the replica's error against M1's current per finger ran from -7.75 % to +9.86 % over the 20 samples, with a sigma of 4.9 %. The worst sample (number 13) is +9.86 %, inside the plan's budget of 10 % for the worst of 20 samples at -40 C and the specification's 15 % limit, with 0.14 % of margin against the budget. The nominal error at ss_cold was -0.65 %. The CI run holds the same 20-sample check at tt only, as the atest_mismatch row.
+Finding R5 asks for one 20-sample run of the testbus bench at ss_cold on the schematic, outside CI. It was run as ``signoff sim signoff/lna.toml testbus --corner ss_cold --samples 20`` on the cells of the commit that carries this section, with the sign-off command's fixed seeds. On the schematic, the replica's error against M1's current per finger ran from -7.75 % to +9.86 % over the 20 samples, with a sigma of 4.9 %. The worst sample (number 13) is +9.86 %, inside the architecture's budget of 10 % for the worst of 20 samples at -40 C and the specification's 15 % limit, with 0.14 % of margin against the budget. The nominal error at ss_cold was -0.65 %. The CI run holds the same 20-sample check at tt only, as the atest_mismatch row.
 
-The mismatch record (``make mismatch``) runs the testbus bench with 300 fixed-seed samples at tt and ss_cold and the ac bench with 20 samples at tt, with lna_core, bias_mirror and rail_filter extracted. The replica's error had a sigma of 3.16 % at tt and 4.09 % at ss_cold, with a worst of +9.58 % and +12.78 % respectively, inside the 15 % limit. The worst of 300 samples lies about 3.1 sigma from the mean, so it is no measure of the plan's budget for the worst of 20. With the same seeds, the 20-sample row at tt now spreads differently from the run on the first cut, since its netlist is another one (split MIM units, no wire estimates, three cells extracted).
+The mismatch record (``make mismatch``) runs the testbus bench with 300 fixed-seed samples at tt and ss_cold and the ac bench with 20 samples at tt, with lna_core, bias_mirror and rail_filter extracted. The replica's error had a sigma of 3.16 % at tt and 4.09 % at ss_cold, with a worst of +9.58 % and +12.78 % respectively, inside the 15 % limit. The worst of 300 samples lies about 3.1 sigma from the mean, so it is no measure of the architecture's budget for the worst of 20. With the same seeds, the 20-sample row at tt now spreads differently from the run on the first cut, since its netlist is another one (split MIM units, no wire estimates, three cells extracted).

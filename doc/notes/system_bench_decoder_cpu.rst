@@ -7,4 +7,4 @@ No fix has been applied. Leaving out the port buffers (DONT_BUFFER_PORTS = 1 in 
 
 The cost lies in the number of devices that ngspice evaluates at each time point, not in the time step. The first 0.4 us of the bench's deck at tt was run by hand in ngspice, one run after another, from the run folder of ``signoff sim signoff/lna.toml system --corner tt``. Every variant took the same 13,345 time points and within 2% of the same iterations. The transient took 6.1 s with the decoder's outputs tied to their off levels, 9.7 s with the routed decoder less its port buffers, and 12.8 s with the routed decoder as built. The whole bench then took 104 s of CPU at tt under ``signoff sim``.
 
-The port buffers stay, because they are the flow's own interface to the test bus's gate loads, and removing them would still leave the bench near 70 s. The bench's windows are already as short as its checks allow, and its first window opens at the start-up limit. The system bench therefore misses the plan's budget of 60 s of CPU for one bench at one corner, and takes about 105 s. CI runs the four corners in parallel, so the bench adds under two minutes of wall time against the 30 minutes that CI may take.
+The port buffers stay, because they are the flow's own interface to the test bus's gate loads, and removing them would still leave the bench near 70 s. The bench's windows are already as short as its checks allow, and its first window opens at the start-up limit. The system bench therefore misses the architecture's budget of 60 s of CPU for one bench at one corner, and takes about 105 s. CI runs the four corners in parallel, so the bench adds under two minutes of wall time against the 30 minutes that CI may take.
