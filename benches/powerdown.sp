@@ -79,6 +79,14 @@ end
 set wake_us = "$&wake_us"
 set wake_peak = "$&wake_peak"
 
+* in-rush at wake-up, for the datasheet (the source current is negative)
+meas tran wake_supply_a min i(vsupply) from=7u to=20u
+meas tran on_supply_a avg i(vsupply) from=4u to=5u
+let wake_supply_peak_ma = -wake_supply_a*1e3
+let on_supply_ma = -on_supply_a*1e3
+echo "wake_supply_peak_ma = $&wake_supply_peak_ma"
+echo "on_supply_ma = $&on_supply_ma"
+
 * supply ramp with EN low, EN raised at 3 us
 alter @ven_shape[pwl] = [ 0 0 3u 0 3.001u 1 ]
 tran 5n 6.1u 0 5n
