@@ -66,8 +66,9 @@ def test_a_missing_corner_or_parameter_fails(tmp_path):
         datasheet.model_parameters(tmp_path / "partial")
 
 
-def test_markdown_table_has_a_column_per_corner():
-    lines = datasheet.markdown("abc1234", [["Voltage gain", "20.67", "20.42", "20.28", "21.15", "dB", "extracted", "at least 12"]])
+def test_markdown_table_has_min_typ_and_max():
+    row = ["Voltage gain", "least over the band", "20.28", "20.67", "21.15", "dB", "extracted", "at least 12"]
+    lines = datasheet.markdown("abc1234", [row])
     assert "abc1234" in lines[0]
-    assert lines[2].split(" | ")[1:5] == datasheet.CORNERS
-    assert lines[-1] == "| Voltage gain | 20.67 | 20.42 | 20.28 | 21.15 | dB | extracted | at least 12 |"
+    assert lines[2].split(" | ")[2:5] == ["min", "typ", "max"]
+    assert lines[-1] == "| Voltage gain | least over the band | 20.28 | 20.67 | 21.15 | dB | extracted | at least 12 |"
