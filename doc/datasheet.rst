@@ -6,7 +6,7 @@ coexist-lna is the 2.4 GHz IEEE 802.15.4 receive LNA of a low-power radio SoC on
 
 The amplifier is a single-inductor cascode. The gate inductor Lg resonates the input capacitance of the common-source device M1, and the inductor's own series loss supplies most of the 50 ohm real part of the match, so there is neither a source-degeneration nor a load inductor. M1 runs in moderate inversion, and a cascode M2 isolates its drain from the load. The res_high_po drain load Rload sets the gain. A constant-gm beta-multiplier reference with a resistor of the same type holds gm times Rload over process and temperature, and a cascoded diode replica of one M1 finger sets M1's gate through a high-value poly resistor and a MIM DC block. Rload is fed from a filtered copy of the supply (VDDF), which keeps the logic's ripple off the output.
 
-An envelope detector on the output and a two-finger replica of M1 can be switched to the test pin ATEST by the test code TEST[1:0], so that the gain and the bias current can be checked on a tester.
+An envelope detector on the output and a two-finger replica of M1 can be switched to the test pin ATEST by the test code TEST[1:0], so that the gain and the bias current can be checked on a tester. The EN input powers the IP down, so that a duty-cycled receiver draws only leakage while it sleeps.
 
 Block diagram
 =============
@@ -18,9 +18,9 @@ Block diagram
                                              ^   ^   |REP        |
                                  VBG, VB2    |   |   |        detector --DET--+
              bias_ref --PB--> bias_mirror ---+   |   |           ^ VBD         |
-                                     |           |   +--> test_bus <-----------+--ATEST
-    VDD --> rail_filter --VDDF-------+-----------+           ^
-                                                      test_decoder <--TEST1, TEST0
+                ^ ON, ON_B      ^ ON, ON_B       |   +--> test_bus <-----------+--ATEST
+    VDD --> rail_filter --VDDF-------------------+           ^
+                                                      test_decoder <--TEST1, TEST0, EN
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -29,13 +29,13 @@ Block diagram
      - Contents
      - View
    * - lna_core
-     - M1 (20 fingers of 4.5 um by 0.3 um), cascode M2, Rload (res_high_po, about 243 ohm), Cdc, Rgb (about 30 kohm), replica M1R and M2R of two fingers, VB2 decoupling
+     - M1 (20 fingers of 4.5 um by 0.3 um), cascode M2, Rload (res_high_po, about 243 ohm), Cdc (one MIM unit), Rgb, replica M1R and M2R of two fingers, VB2 decoupling
      - drawn
    * - bias_ref
-     - beta multiplier with a res_high_po resistor, start-up leg, PB decoupled to VDD
+     - beta multiplier with a res_high_po resistor, start-up leg, PB decoupled to VDD, power-down switches
      - schematic
    * - bias_mirror
-     - PMOS outputs from PB, cascoded diode replica of one M1 finger, VB2 and detector bias, MIM decoupling
+     - PMOS outputs from PB, cascoded diode replica of one M1 finger, VB2 and detector bias, start-up bypass, power-down clamps, MIM decoupling
      - drawn
    * - rail_filter
      - res_generic_po series resistor and 70 cap_mim_m3_1 units
@@ -44,10 +44,10 @@ Block diagram
      - square-law NMOS rectifier AC-coupled from OUT, biased from VBD, with an RC hold
      - schematic
    * - test_bus
-     - two low-threshold transmission gates, REP and DET to ATEST
+     - a low-threshold transmission gate from REP and an NMOS switch from DET to ATEST, and an ATEST clamp to VSS
      - schematic
    * - test_decoder
-     - static decode of TEST[1:0], synthesised from SystemVerilog and routed on sky130_fd_sc_hd
+     - static decode of EN and TEST[1:0], synthesised from SystemVerilog and routed on sky130_fd_sc_hd
      - routed netlist
 
 Pins
@@ -80,29 +80,56 @@ Pins
      - input
      - 1.8 V logic
      - test code, 00 during SoC reset
+   * - EN
+     - input
+     - 1.8 V logic
+     - 1 amplifier on, 0 power-down, 0 during SoC reset
    * - ATEST
      - analog
      - test
-     - replica current in code 01, detector voltage in code 10, isolated otherwise
+     - replica current in code 01, detector voltage in code 10, held at VSS otherwise
 
-.. list-table:: Test codes
+.. list-table:: Modes and test codes
    :header-rows: 1
 
-   * - TEST1 TEST0
-     - Enabled
+   * - EN
+     - TEST1 TEST0
+     - Mode
      - ATEST
-   * - 00
-     - none
-     - isolated (normal operation)
-   * - 01
-     - EN_REP
+   * - 0
+     - any
+     - power-down, leakage only
+     - held at VSS
+   * - 1
+     - 00
+     - amplifier on, bus off (normal operation)
+     - held at VSS
+   * - 1
+     - 01
+     - replica current
      - a tenth of M1's drain current, with ATEST held at 0.9 V by the tester
-   * - 10
-     - EN_DET
+   * - 1
+     - 10
+     - detector voltage
      - the detector's DC voltage, read by a high-impedance voltmeter
-   * - 11
-     - none
-     - isolated (reserved)
+   * - 1
+     - 11
+     - amplifier on, bus off (reserved)
+     - held at VSS
+
+Power-down and wake-up
+======================
+
+With EN low the decoder drives ON low and ON_B high. bias_ref then holds PB at VDD and its NMOS gate line at VSS, cuts the pull-up chain of its start-up leg and clamps the leg's kick device off. bias_mirror clamps VBG, VB2, VBD and its start-up nodes to VSS, so M1, M2, the replica and the detector carry no current, and OUT and VDDF rest at VDD. The rail filter's capacitors stay charged, so a wake-up draws no in-rush into them. The test bus is off and ATEST is held at VSS.
+
+When EN rises the clamps release and the start-up leg restarts the reference. While VB2 is still low, the mirror's start-up stage bypasses the replica's cascode and charges VB2 from VDD, so the replica cannot pull M1's gate above its settled level. The wake-up time is counted from EN's edge until M1's current stays within 5 % of the settled current of a normal power-up, and the bias keeps no memory of an earlier state. The supply may ramp with EN already low, and EN may be cycled at any rate that leaves each state for its settling time. The power-down current, the wake-up time, the peak of M1's current on the way and the in-rush at wake-up are listed under Key parameters.
+
+Test bus use
+============
+
+ATEST must be held at 0 V by the tester while VDD is down. The replica's transmission gate has a PMOS whose gate is low while VDD is still low, so a tester that drives ATEST during the ramp would push current into the chip.
+
+In code 01 the tester holds ATEST at 0.9 V and reads its current, a tenth of M1's drain current. The hold should be closed after the code is written and opened before the next code, because the clamp of codes 00 and 11 would otherwise draw current from it. In code 10 ATEST is read by a voltmeter. Code 10 should be entered from code 00 or 11, in which ATEST is clamped to VSS, and the reading taken 0.24 us or more after the code edge. The whole-circuit bench models the tester's line as 2 pF, which shares DET's charge and leaves DET within 0.5 mV of its settled value at that time, well inside the 0.87 mV that moves the detector's gain estimate by 1 dB at -40 dBm. A larger line capacitance needs a proportionally longer wait, since DET recovers through the detector's source with a time constant of about 25 kohm times the sum of the 1 pF hold capacitor and the line.
 
 Operating conditions
 ====================
