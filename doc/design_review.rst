@@ -49,7 +49,7 @@ Findings on the architecture
      - In moderate inversion M1's gain expands, so a cubic fitted to the low levels never compresses.
      - moderate
      - The model bounds OUT between M2's triode edge and VDDF and fits that limit with the cubic term.
-     - The model_gain and model_p1db rows at every corner. The model's P1dB is -18.73 dBm against the transistors' -18.62 dBm at tt (``signoff sim signoff/lna.toml model --corner tt``, extracted core), and the page Model records lists both at every corner.
+     - The model_gain and model_p1db rows at every corner. The datasheet lists the model's P1dB beside the transistors' at every corner.
    * - R8
      - An instance temperature on the NF source resistor can add the nominal temperature, so a true 6.3 dB reads about 6.0 dB.
      - moderate
@@ -182,7 +182,7 @@ Findings on the first cut
    * - C11
      - The compression transient runs 20 periods, far shorter than the bias networks' time constants, so it could read P1dB high.
      - moderate
-     - One level held for 1.5 us, at five levels at ss_hot, outside CI. The settled OUT level falls by about 0.13 V over 0.3 us, and the CI figure reads 0.61 dB high (-18.73 dBm against -19.34 dBm settled), which still leaves 8.66 dB of margin. The CI bench is kept, because eight settled levels would take several minutes of CPU.
+     - One level held for 1.5 us, at five levels at ss_hot, outside CI. The settled OUT level falls over the first 0.3 us, so the CI figure reads high by the amount that the page Compression settling gives, far inside the margin to the limit. The CI bench is kept, because eight settled levels would take several minutes of CPU.
      - The settling record (``make settling``).
    * - C12
      - The rail filter's comment blamed capm.6 for the 30 um plates, which is not a rule of the kit's deck.
@@ -199,6 +199,101 @@ Findings on the first cut
      - minor
      - The device-name sums went with R10, and the post scripts run as modules of the project.
      - The benches' own runs.
+
+Findings on the drawn design and the power-down
+-----------------------------------------------
+
+The drawn design was read again at its waveforms, operating points, drawn cells and extracted netlists, and the sections on power-down, the gain step and the whole macro were reviewed by hand calculation before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - While VB2 was still low, MCR was off, so the replica's PMOS current drove REPLICA_GATE, VBG and M1's gate toward VDD. At ss_cold M1 carried 3 times its settled current on the way up and needed 1.71 us after a 0.2 us ramp.
+     - serious
+     - A start-up stage in bias_mirror bypasses the replica's cascode and charges VB2 from VDD while VB2 is low, and is cut once VB2 is up. Cdc is one MIM unit, so Rgb times Cdc is 60 ns or less at ss_cold. The startup bench also runs a 0.2 us ramp and prints the worst peak of M1's current against its settled value.
+     - The startup, startup_zero, startup_fast and startup_peak rows, and the wake and wake_peak rows, at every corner. The note on the start-up time at ss_cold gives its three parts.
+   * - R17
+     - While VDD was low both PMOS switches of the test bus were on, and a tester holding 0.9 V drove 20 to 36 uA into the chip.
+     - moderate
+     - DET's switch is an NMOS alone. The datasheet states that ATEST is held at 0 V while VDD is down, and the whole-circuit bench's tester does so.
+     - The system bench's ramp check (system_checks), which fails on more than 1 uA from the grounded ATEST pin during the ramp.
+   * - R18
+     - The 0.89 V left on ATEST after code 01 landed on the detector's hold capacitor and moved the code-10 reading by 30 % of a 3.35 mV shift at ss_cold.
+     - serious
+     - ATEST is clamped to VSS in codes 00 and 11 and in power-down. The tester's line is modelled as 2 pF, code 10 is entered from the clamped code 11, and the datasheet gives the wait and how it grows with the line's capacitance.
+     - The system bench's code-10 checks (system_checks): ATEST follows DET, DET's drift at the window's end, and ATEST clamped in codes 00 and 11.
+   * - R19
+     - At ss_cold, 2.2 us after the ramp, VB2 still rose 18 mV/us and M1's current was 1.4 % high.
+     - moderate
+     - The start-up repair of R16. Every window of the whole-circuit bench checks the drift of M1's current at its end.
+     - The system bench's drift checks (system_checks).
+   * - R20
+     - lna_core's whole VSS current left through a 0.41 um met1 p-tap ring, reached by 5 vias at each end of the source strap, at the kit's via limit at the hot corner.
+     - serious
+     - A VSS bus of its own beside the transistor rows, tied to the source strap along its length, with the pin at the cell's edge. Straps and vias carry 2 times the hot-corner current by the kit's figures.
+     - lna_core's analog configuration (DRC, LVS and the gain row on the extracted cell).
+   * - R21
+     - One contact on each gate head gave M1 a gate resistance of about 8 ohm against the harness's 3.0 ohm.
+     - moderate
+     - The gate heads carry enough contacts for a computed figure under 5 ohm, and the harness uses that figure. The note on M1's gate resistance gives the computation.
+     - The nf and s11 rows on the extracted core.
+   * - R22
+     - Cdc's bottom plates lay on RFIN over untapped substrate, up to 65 um from the nearest tap.
+     - moderate
+     - Cdc is one unit whose bottom plate faces a tapped substrate.
+     - The s11 and nf rows on the extracted core.
+   * - R23
+     - The drawn cells had labels but no pin shapes, and bias_mirror's pins sat 7 to 23 um inside under a met3 sheet.
+     - moderate
+     - Every port of every drawn cell is a pin shape with its label on a routing layer at the cell's edge.
+     - Each drawn cell's LVS in its analog configuration. The top level that reaches the pins is not drawn yet, so its LVS does not exist.
+   * - R24
+     - The rail filter spends 0.082 mm2 on single-layer MIM.
+     - moderate
+     - Not built yet. The stacked capacitance (cap_mim_m3_2 over each unit and MOS capacitance beneath) comes with the drawn macro.
+     - Not covered yet.
+   * - R25
+     - The model fails outside its fitted points (large signals, supply coupling above 200 MHz, RFIN's DC block, the whole supply current), and a user has no pin order, parameter file or valid default set.
+     - moderate
+     - Not built yet. The model's wider range, its parameter files and its wrapper come with the gain step.
+     - Not covered yet.
+   * - R26
+     - The switched cascode gates of a gain step would follow DRAIN1 behind their switches and lose most of the step.
+     - serious
+     - Not built yet, since the gain step is not built. Each switched gate line is to get its own MIM capacitor to VSS behind its switch.
+     - Not covered yet.
+   * - R27
+     - At ss_cold the gate's tail alone needed about 0.78 us, and holding REPLICA_GATE alone would stop MBOOST and bring the sequence near 1.9 us.
+     - serious
+     - The repair of R16 keeps VB2 charging from VDD while the replica is bypassed, and Rgb times Cdc is 60 ns or less at ss_cold, within a budget of 1.2 us.
+     - The wake, startup and startup_fast rows at ss_cold, and the note on the start-up time at ss_cold.
+   * - R28
+     - A low-gain P1dB of -12 dBm needs about 4.5 mA of fundamental, beyond what M1 and its cascode carry at ss_hot.
+     - serious
+     - Not built yet, since the gain step is not built. The low-gain target is -16 dBm.
+     - Not covered yet.
+   * - R29
+     - The low-gain NF of a current-steering step is 8.0 to 8.6 dB at ss_hot, over an 8 dB target.
+     - moderate
+     - Not built yet, since the gain step is not built. The low-gain target is 9 dB.
+     - Not covered yet.
+   * - R30
+     - Once bias_ref, detector and test_bus are drawn, their SPICE is no longer simulated, so faults patched into it change nothing.
+     - moderate
+     - Not built yet, since those cells are not drawn. Their faults are still patches to their SPICE, which every bench simulates.
+     - The faults check of signoff/lna.toml, which catches every planted fault of bias_ref today.
+   * - R31
+     - The whole-circuit bench already took about 105 s of CPU at one corner, and power-down and wake-up would add 3 to 4 us at the tone's step.
+     - moderate
+     - Power-down and wake-up with a tone run in a deck of their own (modes), and each transient states its time-point count.
+     - The benches' CPU times in the datasheet's section Sign-off.
 
 Mismatch
 --------
