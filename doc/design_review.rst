@@ -203,7 +203,7 @@ Findings on the first cut
 Findings on the drawn design and the power-down
 -----------------------------------------------
 
-The drawn design was read again at its waveforms, operating points, drawn cells and extracted netlists, and the sections on power-down, the gain step and the whole macro were reviewed by hand calculation before they were built.
+The drawn design was read again at its waveforms, operating points, drawn cells and extracted netlists, and the sections on power-down, the gain step and the whole macro were reviewed by calculation before they were built.
 
 .. list-table::
    :header-rows: 1
