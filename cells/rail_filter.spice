@@ -1,6 +1,6 @@
 .subckt rail_filter VDD VDDF VSS
 
-* About 244 ohm and 132 pF at tt give 32 ns, so the low resistor and capacitor of ff_cold
+* About 244 ohm and 132 pF at tt, extracted, give 32 ns, so the low resistor and capacitor of ff_cold
 * (about 200 ohm and 118 pF) still pass less than a fifteenth of a 100 MHz ripple, while
 * the drop stays near 0.23 V at the core's current.
 XR VDD VDDF sky130_fd_pr__res_generic_po w=10 l=50
