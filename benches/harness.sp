@@ -2,12 +2,16 @@
 
 .param fc = 2.44e9
 
-* gate inductor value that resonates the extracted core's input (about 256 fF) at fc
-.param lg = 16.6n
+* gate inductor that centres the extracted core's input on the band
+* The single 1.5 pF Cdc in series with M1's gate and its li shield at RFIN leave less
+* capacitance at RFIN than the first drawing, and a sweep on the extracted core put the
+* best S11 at every corner within 17.6 to 18.0 nH.
+.param lg = 18n
 
-* M1's distributed gate resistance, which the kit's cards leave out (rgatemod = 0).
-* 20 fingers of 4.5 um by 0.3 um contacted at both ends: 48 ohm/sq x 15 sq / 12 / 20.
-.param rgate = 3.0
+* M1's gate resistance, which the kit's cards leave out (rgatemod = 0) and the
+* capacitance-only extraction does not see: fingers, heads and contacts of the drawn
+* gate (4.17 ohm) and the bars and feed from Cdc (0.6 ohm)
+.param rgate = 4.8
 
 * off-core gate inductor with Q = 8 at fc, then M1's gate resistance
 .subckt gate_inductor a rfin

@@ -1,16 +1,17 @@
 .subckt lna_core RFIN VBG VB2 VDDF OUT REP VSS
 
 * input coupling and gate bias
-* Rgb near 30 kohm with one Cdc unit near 1.5 pF keeps the gate's time constant near
-* 50 ns for start-up, and adds about 4 ohm at RFIN.
+* Rgb is 0.35 um by 30 um so that Rgb x Cdc stays under the 60 ns that the start-up
+* budget allows at ss_cold (33.0 kohm and 1.66 pF there, 55 ns), while Rgb stays above
+* 20 kohm at ff_cold (26.4 kohm) for its noise and its real part at RFIN.
 XCdc GATE RFIN sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XRgb VBG GATE VSS sky130_fd_pr__res_high_po w=0.35 l=30
 
 * M1, 20 fingers of 4.5/0.3
-* The width is set by the 180 to 260 fF wanted at RFIN (193 fF here, 256 fF once the
-* layout is extracted with Cdc's bottom plates) and the length by the spread between the
-* two-finger replica and the one-finger bias diode. The inversion coefficient follows,
-* near 4 at 42.5 uA a finger (gm/ID of 11.8 per volt).
+* The width is set by the 180 to 260 fF wanted at RFIN (about 236 fF on the extracted
+* core, the value that the harness's 18 nH resonates at 2.44 GHz) and the length by the
+* spread between the two-finger replica and the one-finger bias diode. The inversion
+* coefficient follows, near 4 at 42.5 uA a finger (gm/ID of 11.8 per volt).
 XM1_1 DRAIN1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XM1_2 DRAIN1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XM1_3 DRAIN1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.3 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58

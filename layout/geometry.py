@@ -15,6 +15,7 @@ LAYERS = {
     "boundary": (235, 4),
 }
 LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # metal stack from li1 up: cut layer, cut size, cut spacing, enclosure below, enclosure above
 # The enclosures are the larger of each rule pair on all four sides, which is always legal.
@@ -62,6 +63,14 @@ class Drawing:
     def label(self, layer, text, x, y):
         number, datatype = LABELS[layer]
         self.top.shapes(self.layout.layer(number, datatype)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def pin(self, layer, text, x1, y1, x2, y2):
+        """A port: metal, a pin shape over it and the label at its centre."""
+        box = self.rect(layer, x1, y1, x2, y2)
+        number, datatype = PINS[layer]
+        self.top.shapes(self.layout.layer(number, datatype)).insert(box)
+        self.label(layer, text, box.center().x, box.center().y)
+        return box
 
     def device(self, name):
         """The generator's cell for a device of layout/devices.tcl, copied once into this layout."""

@@ -1,9 +1,21 @@
 import klayout.db as db
 
+from geometry import snap
+
 ROW_PITCH = 6.8
 MIM_PITCH = 31.7
 MIM_ROWS = (0.0, 33.1)
 BLOCK = (2 * MIM_PITCH - 1.9, 0.0)
+BOTTOM, RIGHT = -15.93, 2 * MIM_PITCH + 15.2
+
+# gate heads of M1, from the row's centre: poly from the generator's head out to HEAD,
+# with three rows of contacts beyond the generator's own, and the metal bar to BAR
+HEAD, BAR = 3.71, 3.75
+CONTACT_ROWS = (2.78, 3.12, 3.46)
+
+# VSS bus below the rows and the met3 links from M1's source strap down to it
+BUS = (-7.0, -5.0)
+LINKS = (-5.6, -3.6, -1.6, 1.6, 3.6, 5.6, 7.6)
 
 # strap zones over a row's diffusion, from its centre
 LOWER = (-2.0, -0.25)
@@ -37,6 +49,9 @@ class Block:
     def stack(self, lower, upper, x1, y1, x2, y2):
         self.drawing.stack(lower, upper, x1 + self.x, y1 + self.y, x2 + self.x, y2 + self.y)
 
+    def ptap(self, x1, y1, x2, y2):
+        self.drawing.ptap(x1 + self.x, y1 + self.y, x2 + self.x, y2 + self.y)
+
     def place(self, name, x, y):
         instance = self.drawing.place(name, x + self.x, y + self.y)
         strips, top, bottom = device_metal(self.drawing, instance)
@@ -66,7 +81,7 @@ def draw_transistors(drawing):
     for index in list(range(2, 11, 2)) + [12] + list(range(14, 23, 2)):
         block.strip_cuts(strips[index], UPPER, 0)
 
-    ring_x, ring_bottom, ring_top = 9.41, -4.81, top_row + 3.61
+    ring_x, ring_top = 9.41, top_row + 3.61
     block.rect("met2", -ring_x, LOWER[0], ring_x, LOWER[1])
     block.cuts("met1", "met2", -ring_x, LOWER[0], -ring_x + 0.41, LOWER[1])
     block.cuts("met1", "met2", ring_x - 0.41, LOWER[0], ring_x, LOWER[1])
@@ -87,27 +102,30 @@ def draw_transistors(drawing):
 
     # gate bars at both ends of every finger, joined round the row's ends
     pad_top, pad_bottom = top[0].bottom, bottom[0].top
-    for fingers, outer in ((gate_left, -7.8), (gate_right, 7.8)):
+    for fingers, outer in ((gate_left, -8.1), (gate_right, 8.1)):
         left, right = span([top[index] for index in fingers])
-        block.rect("met1", left, pad_top, right, 3.1)
-        block.rect("met1", left, -3.3, right, pad_bottom)
+        for sign in (1, -1):
+            gate_head(block, left, right, sign)
+        block.rect("met1", left, pad_top, right, BAR)
+        block.rect("met1", left, -BAR, right, pad_bottom)
         inner = left if outer < 0 else right
-        block.rect("met1", min(outer, inner), 2.8, max(outer, inner), 3.1)
-        block.rect("met1", min(outer, inner), -3.3, max(outer, inner), -2.8)
-        block.rect("met1", outer - 0.2, -3.3, outer + 0.2, 3.1)
-        block.cuts("met1", "met2", left, -3.3, right, -2.45)
-    block.rect("met2", -10.9, -3.3, span([top[index] for index in gate_right])[1], -2.45)
+        block.rect("met1", min(outer, inner), BAR - 0.91, max(outer, inner), BAR)
+        block.rect("met1", min(outer, inner), -BAR, max(outer, inner), 0.91 - BAR)
+        block.rect("met1", outer - 0.65, -BAR, outer + 0.65, BAR)
+        block.cuts("met1", "met2", left, -BAR, right, -2.45)
+    block.rect("met2", -10.9, -BAR, span([top[index] for index in gate_right])[1], -2.45)
+    block.stack("met2", "met4", -10.9, -4.3, -6.9, -2.45)
 
     # replica gates up and down to one met3 line
     left, right = span([top[index] for index in replica])
     block.rect("met1", left, pad_top, right, top[11].top)
     block.rect("met1", left, bottom[11].bottom, right, pad_bottom)
     block.rect("met1", 0.2, pad_top, 0.53, 3.07)
-    block.rect("met1", 0.2, -4.2, 0.53, pad_bottom)
+    block.rect("met1", 0.2, -4.6, 0.53, pad_bottom)
     block.cuts("met1", "met2", 0.2, 2.74, 0.53, 3.07)
     block.cuts("met2", "met3", 0.15, 3.05, 0.6, 3.5)
-    block.cuts("met1", "met2", 0.2, -4.2, 0.53, -3.87)
-    block.cuts("met2", "met3", 0.15, -3.93, 0.6, -3.5)
+    block.cuts("met1", "met2", 0.2, -4.6, 0.53, -4.27)
+    block.cuts("met2", "met3", 0.15, -4.6, 0.6, -4.15)
     block.rect("met3", 0.15, MIM_ROWS[0] - 15.9 - BLOCK[1], 0.6, 3.5)
 
     # cascode row: dummy, 10 of M2, the replica pair, 10 of M2, dummy
@@ -172,21 +190,53 @@ def draw_transistors(drawing):
     block.cuts("met1", "met2", 2.8, top_row + 2.41, 3.4, top_row + 2.9)
     block.rect("met2", 2.8, top_row + 2.41, 3.4, 15.4)
 
-    drawing.ptap_ring(BLOCK[0] - ring_x, BLOCK[1] + ring_bottom, BLOCK[0] + ring_x, BLOCK[1] + ring_top)
+    # p-taps round the rows, open at the bottom where the bus runs
+    width = 0.41
+    block.ptap(-ring_x, ring_top - width, ring_x, ring_top)
+    for x in (-ring_x, ring_x - width):
+        block.ptap(x, BUS[1] + 0.4, x + width, ring_top - width)
+        block.rect("psdm", x - 0.125, BUS[1], x + width + 0.125, BUS[1] + 0.4)
+
+    # VSS bus, a tapped strip on met1 and met2 out to the right edge
+    block.ptap(-ring_x, BUS[0], RIGHT - BLOCK[0] - 0.2, BUS[1])
+    block.cuts("met1", "met2", -ring_x, BUS[0], RIGHT - BLOCK[0], BUS[1])
+    for middle in LINKS:
+        block.cuts("met2", "met3", middle - 0.5, LOWER[0], middle + 0.5, LOWER[1])
+        block.cuts("met2", "met3", middle - 0.5, BUS[0], middle + 0.5, BUS[1])
+        block.rect("met3", middle - 0.5, BUS[0], middle + 0.5, LOWER[1])
     return block
+
+
+def gate_head(block, left, right, sign):
+    """A poly bar over one group's gate heads, with rows of contacts up to met1."""
+    near, far = sign * 2.36, sign * HEAD
+    block.rect("poly", left, near, right, far)
+    block.rect("npc", left - 0.1, sign * 2.34, right + 0.1, far + sign * 0.1)
+    size, pitch = 0.17, 0.34
+    count = int((right - left - 0.16 - size) / pitch + 1e-6) + 1
+    start = snap((left + right) / 2 - (count * pitch - (pitch - size)) / 2)
+    for row in CONTACT_ROWS:
+        y = row if sign > 0 else -row - size
+        for index in range(count):
+            x = start + index * pitch
+            block.rect("licon", x, y, x + size, y + size)
+    block.rect("li1", left, sign * 2.44, right, sign * (CONTACT_ROWS[-1] + size))
+    block.cuts("li1", "met1", left, sign * 2.74, right, sign * (CONTACT_ROWS[-1] + size + 0.06))
 
 
 def draw(drawing):
     block = draw_transistors(drawing)
     bx, by = BLOCK
 
-    # input coupling, top plates on GATE
-    for index in range(2):
-        drawing.place("core_mim", index * MIM_PITCH, MIM_ROWS[0], rotation=270)
-    drawing.rect("met4", -15.14, -15.91, MIM_PITCH + 15.14, -15.43)
-    drawing.rect("met4", MIM_PITCH / 2 - 1.75, -6.0, MIM_PITCH / 2 + 1.75, 6.0)
-    drawing.rect("met4", MIM_PITCH + 13.5, -3.6, bx - 9.6, -2.2)
-    block.stack("met2", "met4", -10.5, -3.3, -9.6, -2.45)
+    # input coupling, top plate on GATE, bottom plate over a tapped li shield on VSS
+    # The shield is li rather than met2, which would put about 125 fF more on RFIN.
+    drawing.place("core_cdc", MIM_PITCH, MIM_ROWS[0], rotation=270)
+    plate = (MIM_PITCH - 13.7, -14.43, MIM_PITCH + 13.7, 14.43)
+    ring = (plate[0] - 1.0, plate[1] - 1.0, plate[2] + 1.0, plate[3] + 1.0)
+    drawing.ptap_ring(*ring)
+    drawing.rect("li1", ring[0] + 0.2, ring[1] + 0.2, ring[2] - 0.2, ring[3] - 0.2)
+    drawing.rect("met1", ring[2] - 0.41, 6.0, bx - 9.0, 7.0)
+    drawing.rect("met4", MIM_PITCH + 12.5, -6.0, bx - 6.9, 0.0)
 
     # gate bias resistor, two halves in series
     first, second = bx - 12.9, bx - 10.7
@@ -223,11 +273,11 @@ def draw(drawing):
     block.stack("met1", "met3", -7.5, 10.0, -5.5, 10.8)
     block.rect("met3", -7.5, 10.0, -5.5, MIM_ROWS[1] - 15.5)
 
-    # ports
-    drawing.label("met3", "RFIN", -14.5, 0.0)
-    drawing.label("met3", "VBG", bx + 0.375, -15.5)
-    drawing.label("met4", "VB2", 2 * MIM_PITCH, top)
-    drawing.label("met1", "VDDF", bx + 13.1, by + 3.0)
-    drawing.label("met3", "OUT", bx + 15.0, by + 8.0)
-    drawing.label("met3", "REP", bx + 15.5, by + 11.3)
-    drawing.label("met1", "VSS", bx - 9.2, by)
+    # ports at the cell's edges
+    drawing.pin("met4", "RFIN", MIM_PITCH - 2.0, BOTTOM, MIM_PITCH + 2.0, -14.0)
+    drawing.pin("met3", "VBG", bx + 0.15, BOTTOM, bx + 0.6, -14.0)
+    drawing.pin("met4", "VB2", 2 * MIM_PITCH + 14.0, top - 2.0, RIGHT, top + 2.0)
+    drawing.pin("met1", "VDDF", bx + 15.0, by + 2.2, RIGHT, by + 3.8)
+    drawing.pin("met3", "OUT", bx + 15.0, by + 7.2, RIGHT, by + 8.7)
+    drawing.pin("met3", "REP", bx + 15.5, by + 11.0, RIGHT, by + 11.6)
+    drawing.pin("met2", "VSS", RIGHT - 2.0, by + BUS[0], RIGHT, by + BUS[1])

@@ -6,3 +6,4 @@ device core_m2_dummy sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 1 guard 0
 device core_rload sky130_fd_pr__res_high_po_5p73 w 5.73 l 3 guard 0
 device core_rgb_half sky130_fd_pr__res_high_po_0p35 w 0.35 l 15 guard 0
 device core_mim sky130_fd_pr__cap_mim_m3_1 w 30 l 30
+device core_cdc sky130_fd_pr__cap_mim_m3_1 w 27 l 27
