@@ -3,9 +3,8 @@
 .param fc = 2.44e9
 
 * gate inductor that centres the extracted core's input on the band
-* The single 1.5 pF Cdc in series with M1's gate and its li shield at RFIN leave less
-* capacitance at RFIN than the first drawing, and a sweep on the extracted core put the
-* best S11 at every corner within 17.6 to 18.0 nH.
+* The extracted core shows about 236 fF at RFIN, and a sweep of Lg put the best S11 at
+* every corner within 17.6 to 18.0 nH.
 .param lg = 18n
 
 * M1's gate resistance, which the kit's cards leave out (rgatemod = 0) and the

@@ -56,6 +56,8 @@ XM2_19 OUT VB2 DRAIN1 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=
 XM2_20 OUT VB2 DRAIN1 VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * load
+* About 243 ohm gives some 20 dB with M1's gm and drops about 0.21 V at 0.85 mA, so OUT
+* sits near 1.35 V at tt and M2 keeps its headroom at the hot corners.
 XRload VDDF OUT VSS sky130_fd_pr__res_high_po w=5.73 l=3
 
 * replica for the test bus

@@ -59,4 +59,4 @@ At 16.6 nH the same bench read the following at each corner.
      - 21.15
      - -16.48
 
-The harness now holds 16.6 nH. The value is just below the 17 to 24 nH that the budget gives for Lg, because the input capacitance is near the top of its 180 to 260 fF budget. The inductor's loss at Q = 8 falls from 39.3 ohm to 31.8 ohm with it, and the core's own real part makes up the rest of the match. The noise figure was rerun on the extracted core with the new value, and the README gives it per corner.
+16.6 nH is just below the 17 to 24 nH that the budget gives for Lg, because the input capacitance was near the top of its 180 to 260 fF budget. The core was then redrawn with one Cdc unit whose bottom plate faces a tapped li shield, which leaves about 236 fF at RFIN, and a sweep of the same kind put the best S11 within 17.6 to 18.0 nH at every corner. The harness holds 18 nH, and the datasheet gives the noise figure and S11 with it.
