@@ -19,20 +19,26 @@ XMPC3 CASCODE_DIODE PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2
 XMDC CASCODE_DIODE CASCODE_DIODE CASCODE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=38
 
-* cascode start-up boost
-* While VB2 is still low the replica pulls REPLICA_GATE up, and MBOOST then charges
-* the VB2 line from VDD. It is cut off in operation (VB2 sits 0.4 V above VBG).
-XMBOOST VDD REPLICA_GATE VB2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascode start-up
+* SENSE is high only while VB2 is below the threshold of MSENSE. MBOOST then charges the
+* VB2 line from VDD, and MBYPASS shorts MCR so that MDR stays a diode and REPLICA_GATE
+* can't run up toward VDD while MCR is off. Once VB2 is up, SENSE rests within 10 mV of
+* VSS, so both are cut off in operation and MPS costs 1.5 uA.
+XMPS SENSE PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSENSE SENSE VB2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBOOST VDD SENSE VB2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMBYPASS REPLICA_GATE SENSE REPLICA_DRAIN VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * detector bias
 XMPD VBD PB VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMDD VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamps
-XMOFF_RG REPLICA_GATE ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOFF_VBG VBG ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOFF_VB2 VB2 ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOFF_VBD VBD ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFF_RG REPLICA_GATE ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOFF_VBG VBG ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOFF_VB2 VB2 ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOFF_VBD VBD ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOFF_SENSE SENSE ON_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply filters
 * XCRG and XCVBG are two units each, since the MIM generator in Magic draws no side
