@@ -159,7 +159,7 @@ Operating conditions
      - GHz
    * - Gate inductor Lg (off core, Q = 8 at 2.44 GHz)
      -
-     - 16.6
+     - 18
      -
      - nH
 
@@ -168,10 +168,10 @@ The application circuit of the testbench harness contains the following.
 - A 50 ohm source and the gate inductor Lg, with its Q = 8 loss as a series resistor
 - The mixer pair's gates on OUT, two nfet_01v8 of 20 um by 0.15 um AC-coupled through 2 pF and biased at 0.6 V
 - A supply source impedance of 1 ohm and 1 nH
-- TEST1 and TEST0 driven at CMOS levels through 1 kohm, as from an SoC register clocked at 32 MHz
-- ATEST held at 0.9 V by the tester through 1 Mohm, or by a source in replica mode
+- TEST1, TEST0 and EN driven at CMOS levels through 1 kohm, as from an SoC register clocked at 32 MHz
+- ATEST on a 10 Mohm voltmeter with the bus off, held at 0.9 V by a source in replica mode, and in the whole-circuit bench a tester's line of 2 pF that holds ATEST at 0 V while VDD comes up
 
-The gate inductor is sized for the extracted core's input capacitance of about 256 fF. M1's distributed gate resistance (3.0 ohm, twenty fingers contacted at both ends) is part of the harness because the PDK's device cards leave it out.
+The gate inductor is sized for the extracted core's input capacitance of about 236 fF. M1's distributed gate resistance (4.8 ohm, computed from the drawn gate and its feed) is part of the harness because the PDK's device cards leave it out and the capacitance-only extraction does not see it.
 
 The corners are those of the specification's limits.
 
@@ -209,7 +209,7 @@ Key parameters
 
 .. include:: datasheet_parameters.rst
 
-The replica error over 300 fixed-seed mismatch samples at tt and ss_cold, the eight crossings of process, supply, temperature and passives, and the compression bench held for 1.5 us are records made outside CI. The pages Mismatch, Crossings and Compression settling hold them, each naming its run.
+The replica error over 300 fixed-seed mismatch samples at tt and ss_cold, the nine crossings of process, supply, temperature and passives (the power-down current at ff, 1.98 V and 85 C among them), and the compression bench held for 1.5 us are records made outside CI. The pages Mismatch, Crossings and Compression settling hold them, each naming its run.
 
 .. include:: curves.rst
 
@@ -228,35 +228,7 @@ The model contains the following.
 
 The model bench (benches/model.py) runs the whole circuit at its corner through the ac, noise, compression and supply decks, with the drawn cells extracted. It fits rin and cin to the input impedance, gm, rout, gout and cout to the gain and the output admittance, rrail and crail to the supply ripple, en to the noise figure, and a2, a3 and vedge together to the eight compression levels and OUT's DC shift. A second fit of the compression corrects for the difference between the first fitted model and its Python copy. The fitted model is then run through the same decks, and the bench prints its gain error at 2.44 GHz against the transistors together with the model's own least gain, S11, NF and P1dB, which rows of their own hold to the specification's limits.
 
-The fitted parameters of the CI run are listed under Key parameters (table Fitted model parameters). The page Model records holds gain and S11 from 1 to 5 GHz, two-tone IIP3 and P1dB across the band on the fitted model at each corner. The figures below are the fitted model's, from ``make model-records`` on commit c4d9a36, outside CI.
-
-.. list-table:: Linearity of the fitted model
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - Unit
-   * - Two-tone IIP3, 2.44 and 2.445 GHz
-     - -9.87
-     - -9.88
-     - -10.82
-     - -9.89
-     - dBm
-   * - Input P1dB, least over 2.4 to 2.4835 GHz
-     - -18.86
-     - -19.05
-     - -17.90
-     - -17.63
-     - dBm
-   * - S11 at most -8 dB
-     - 2.26 to 2.63
-     - 2.28 to 2.65
-     - 2.25 to 2.63
-     - 2.26 to 2.62
-     - GHz
+The fitted parameters of the CI run are listed under Key parameters (table Fitted model parameters). The page Model records holds gain and S11 from 1 to 5 GHz, two-tone IIP3 and P1dB across the band on the fitted model at each corner, from ``make model-records``, outside CI.
 
 Test decoder
 ============
@@ -276,10 +248,10 @@ lna_core, bias_mirror and rail_filter are drawn by layout/draw.py from Magic's d
      - Contents
    * - lna_core
      - 93.80 um by 64.96 um
-     - M1's 20 fingers and M1R's 2 in one 24-finger row with a dummy at each end and M1R at the centre, every gate contacted at both ends, M2 and M2R above in the same order, Rload, Rgb, two Cdc and three VB2 MIM units, a p-tap ring
+     - M1's 20 fingers and M1R's 2 in one 24-finger row with a dummy at each end and M1R at the centre, every gate contacted at both ends through bars of 58 contacts, M2 and M2R above in the same order, Rload, Rgb, one Cdc unit over a tapped li shield, three VB2 MIM units, a VSS bus beside the rows, every port a pin at the cell's edge
    * - bias_mirror
      - 97.12 um by 54.21 um
-     - the ten PMOS fingers in one row in the order r c r r d c r r c r (replica, cascode diode, detector), MDR beside MCR, seven MIM units
+     - the PMOS fingers in one common-centroid row (replica, cascode diode, detector), MDR beside MCR with the start-up bypass and boost, the sense stage and the power-down clamps, seven MIM units, every port a pin at the cell's edge
    * - rail_filter
      - 235.11 um by 347.19 um
      - res_generic_po resistor and 70 MIM units of 30 um at a 33 um pitch

@@ -76,7 +76,7 @@ Cases from the second reading
    * - C1
      - M1's distributed gate resistance was in no simulation, because the kit's cards have no gate resistance and the extraction is capacitance only. A large gate resistance lowers gain and raises NF while every row passes.
      - serious
-     - The common harness puts the calculated gate resistance in series with RFIN in every bench. Gates are contacted at both ends of every finger, which gives 3.0 ohm for 20 fingers of 4.5 um by 0.3 um. The layout must keep that rule.
+     - The common harness puts the calculated gate resistance in series with RFIN in every bench. Gates are contacted at both ends of every finger. The figure is computed from the drawn gate (finding R21).
      - The gain, s11 and nf rows, all simulated with the gate resistance in place.
    * - C2
      - The rows that must hold on the extracted core sit in a configuration that judges schematics, so layout capacitance at RFIN and OUT could lower the gain below its limit unseen.
@@ -114,7 +114,7 @@ Findings on the architecture's layout, logic and model
    * - R11
      - Cdc's bottom plates and the gate wiring raise the input capacitance once the core is extracted, so 20.5 nH resonates below the band. The extracted core read 256 fF at RFIN against 193 fF on the schematic, and S11 of -4.9 dB at tt.
      - serious
-     - The harness's gate inductor is 16.6 nH, found by a sweep on the extracted core. It lies just under the architecture's 17 to 24 nH, since the input capacitance is near the top of its budget. The failure note on the extracted input match gives the sweep.
+     - The harness's gate inductor is found by a sweep on the extracted core, and was re-centred when the core was redrawn with one Cdc unit. The failure note on the extracted input match gives both sweeps.
      - The s11 and nf rows on the extracted core at every corner.
    * - R12
      - The model's gain error is a fitting residual, so a circuit slip moves the core and the fitted model together.
