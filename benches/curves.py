@@ -66,10 +66,10 @@ DECKS = {
         after("let rejection = -db(v(out)/v(source))", "write curve_supply.raw rejection"),
     ]),
     "curve_startup": ("startup.sp", [
-        keep("Vsupply source 0 pwl(0 0 1u {vdd})"),
+        keep(".param ramp = 1u"),
         keep("Vhold hold 0 pwl(0 0 12u 0 12.01u 1 15u 1 15.01u 0)"),
         keep(".tran 5n 26u 0 5n"),
-        after("let drop = v(xdut.vddf) - v(out)", "write curve_startup.raw drop i(vsupply)"),
+        after("let settled = 0", "write curve_startup.raw drop i(vsupply)"),
     ]),
 }
 
