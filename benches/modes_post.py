@@ -1,10 +1,9 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches.system_post import FREQUENCY, PERIODS
+from benches.system_post import FREQUENCY, PERIODS, finish
 from measure import compression, rawfile
 
 # window ends: power-down from the operating point, 1.4 us after EN rises, 0.17 us after it falls
@@ -40,12 +39,7 @@ def main():
     if off_ua > OFF_CURRENT_CEILING_UA:
         failures.append(f"off: the supply draws {off_ua:.3f} uA in power-down")
 
-    for failure in failures:
-        print(f"check failed: {failure}")
-    print(f"check_failures = {len(failures)}")
-    if failures:
-        sys.exit(1)
-    print(f"gain_db = {gains['on']:.3f}")
+    finish(failures, gains["on"])
 
 
 if __name__ == "__main__":

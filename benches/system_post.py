@@ -87,6 +87,16 @@ def code_checks(plot, vdd):
     return failures
 
 
+def finish(failures, gain):
+    """Print the failed checks and their count, then the gain, which a failed check withholds."""
+    for failure in failures:
+        print(f"check failed: {failure}")
+    print(f"check_failures = {len(failures)}")
+    if failures:
+        sys.exit(1)
+    print(f"gain_db = {gain:.3f}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -99,13 +109,7 @@ def main():
         print(f"code_{code}_gain_db = {gain:.3f}")
         gains.append(gain)
 
-    failures = ramp_checks(plot) + code_checks(plot, vdd)
-    for failure in failures:
-        print(f"check failed: {failure}")
-    print(f"check_failures = {len(failures)}")
-    if failures:
-        sys.exit(1)
-    print(f"gain_db = {figures.worst(gains, 'min'):.3f}")
+    finish(ramp_checks(plot) + code_checks(plot, vdd), figures.worst(gains, "min"))
 
 
 if __name__ == "__main__":
