@@ -5,9 +5,9 @@ system bench: whole circuit from the supply ramp, 2.44 GHz tone, every TEST code
 .param emf_peak = 6.325e-3
 
 * supply ramp, then TEST = 00 until 2.2 us after the ramp, past the 2 us start-up limit,
-* then 01 and 11 for 0.12 us each and 10 for 0.24 us. Code 10 is entered from the
+* then 01 and 11 for 0.12 us each and 10 for 0.4 us. Code 10 is entered from the
 * clamped code 11 and gets longer, because DET recovers from sharing its charge with the
-* tester's line for about 0.2 us.
+* tester's line for 0.2 to 0.3 us at the slow corners.
 Vsupply source 0 pwl(0 0 0.2u {vdd})
 Xfeed source vdd supply_feed
 Vtest1 drive1 0 pwl(0 0 2.52u 0 2.521u {vdd})
@@ -33,9 +33,9 @@ Xmixer out mixer_load
 
 * 13.7 points a period, so the transient reads about 0.1 dB under the AC gain;
 * the default reltol keeps the step at that bound and the run inside its CPU budget
-* 96,000 time points at most
+* 101,400 time points at most
 .options reltol=1e-3
-.tran 30p 2.88u 0 30p
+.tran 30p 3.04u 0 30p
 
 .control
 save v(out) v(xdut.vddf) v(emf) v(atest) v(xdut.det) v(test1) v(test0) i(vhold)
