@@ -36,7 +36,7 @@ PARAMETERS = [
     ("powerdown_current", "Power-down supply current", "EN low, worst of four off phases", EXTRACTED),
     ("wake", "Wake-up time", "from EN's rising edge to within 5%, worst of four", EXTRACTED),
     ("wake_peak", "Wake-up peak of M1's current", "against settled, worst of four", EXTRACTED),
-    ("modes_gain", "Whole-circuit gain after wake-up", "1.4 us after EN rises, 2.44 GHz tone", EXTRACTED),
+    ("modes_gain", "Whole-circuit gain after wake-up", "1 us after EN rises, 2.44 GHz tone", EXTRACTED),
     ("stability", "Stability factor mu", "least over 10 MHz to 20 GHz", EXTRACTED),
     ("beta_loop", "Beta multiplier loop gain", "1 kHz", EXTRACTED),
     ("replica_loop", "Diode replica phase margin", "loop opened at the replica's gate", EXTRACTED),
@@ -51,6 +51,13 @@ PARAMETERS = [
 ]
 
 DRAWN = ["lna_core", "bias_mirror", "rail_filter"]
+
+# figures that benches print beside their rows: bench, figure, parameter, unit
+PRINTED = [
+    ("startup", "supply_peak_ma", "Supply current peak, power-up on a 1 us ramp", "mA"),
+    ("powerdown", "wake_supply_peak_ma", "Supply current peak, wake-up from EN", "mA"),
+    ("powerdown", "on_supply_ma", "Supply current, settled", "mA"),
+]
 
 # model parameter, meaning, unit, scale
 MODEL_PARAMETERS = [
@@ -170,6 +177,28 @@ def model_parameters(folder):
     return body
 
 
+def printed_value(log, name):
+    """The one value that a bench's run log prints as 'name = number'."""
+    if not log.exists():
+        raise RunError(f"{log} is missing")
+    found = [line.split("=", 1)[1].strip() for line in log.read_text().splitlines()
+             if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(found) != 1:
+        raise RunError(f"{log} prints {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RunError(f"{log}: {name} = {found[0]} is not a number") from None
+
+
+def printed_figures(folder):
+    """Per-corner rows of the figures in PRINTED, from the run logs of each bench."""
+    body = []
+    for bench, name, parameter, unit in PRINTED:
+        body.append([parameter] + [number(printed_value(folder / bench / corner / "run.log", name)) for corner in CORNERS] + [unit])
+    return body
+
+
 def parameters_page(run):
     commit = commit_of(run)
     rows = rows_of_project()
@@ -207,6 +236,8 @@ def parameters_page(run):
     ]
     lines += list_table("Key parameters", ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "View", "Limit"], body)
     lines += list_table("Parameters per corner", ["Parameter"] + CORNERS + ["Unit", "View", "Limit"], corner_body)
+    lines += list_table("Supply current at power-up and wake-up", ["Parameter"] + CORNERS + ["Unit"],
+                        printed_figures(run / "build" / "signoff" / "lna" / "spec"))
     lines += list_table("Drawn cells", ["Cell", "Area (um2)", "Extracted wiring (fF)", "Verdict"], cells)
     model = run / "build" / "signoff" / "lna" / "spec" / "model"
     if model.exists():

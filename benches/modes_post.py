@@ -6,8 +6,8 @@ import numpy as np
 from benches.system_post import FREQUENCY, PERIODS, finish
 from measure import compression, rawfile
 
-# window ends: power-down from the operating point, 1.4 us after EN rises, 0.17 us after it falls
-WINDOW_ENDS = {"off": 30e-9, "on": 1.43e-6, "off_again": 1.6e-6}
+# window ends: power-down from the operating point, 1 us after EN rises, 0.17 us after it falls
+WINDOW_ENDS = {"off": 30e-9, "on": 1.03e-6, "off_again": 1.2e-6}
 
 # power-down must take at least this much off the normal gain
 ISOLATION_FLOOR_DB = 30.0

@@ -72,3 +72,20 @@ def test_markdown_table_has_min_typ_and_max():
     assert "abc1234" in lines[0]
     assert lines[2].split(" | ")[2:5] == ["min", "typ", "max"]
     assert lines[-1] == "| Voltage gain | least over the band | 20.28 | 20.67 | 21.15 | dB | extracted | at least 12 |"
+
+
+def test_a_printed_figure_is_read_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("wake_supply_peak_ma = 1.21625\non_supply_ma = 0.948843\n")
+    assert datasheet.printed_value(log, "wake_supply_peak_ma") == 1.21625
+    assert datasheet.printed_value(log, "on_supply_ma") == 0.948843
+
+
+@pytest.mark.parametrize("text", ["", "on_supply_ma = 0.9\non_supply_ma = 0.9\n", "on_supply_ma = lots\n"])
+def test_a_missing_twice_printed_or_garbled_figure_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(datasheet.RunError):
+        datasheet.printed_value(log, "on_supply_ma")
+    with pytest.raises(datasheet.RunError):
+        datasheet.printed_value(tmp_path / "absent.log", "on_supply_ma")
