@@ -271,30 +271,53 @@ lna_core, bias_mirror and rail_filter are drawn by layout/draw.py from Magic's d
 Sign-off
 ========
 
-The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows. lna_core.toml, bias_mirror.toml and rail_filter.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone.
+The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows (start-up on the fast ramp and its peak, power-down current, wake-up and its peak, the modes bench, the noise pad, the stability bias, the whole-circuit checks, the two loops and the fitted model's own figures). lna_core.toml, bias_mirror.toml and rail_filter.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone.
 
-.. list-table:: Sign-off on a clean clone of commit 8bc4227
+.. list-table:: Sign-off on a clean clone of commit ae7ac8b
    :header-rows: 1
 
    * - Configuration
      - ``signoff run``
-     - ``signoff run --release``
      - Planted fault caught
    * - signoff/lna.toml
-     - PASS, 26 of 26 spec items
-     - PASS
-     - open start-up leg (startup_zero), beta multiplier resistor ten times too long (model_gain_least), reserved code decoded as the detector (logic)
+     - PASS, 33 of 33 spec items
+     - open start-up leg (startup_zero), start-up pull-up gates left on VSS (powerdown_current), beta multiplier resistor ten times too long (model_gain_least), reserved code decoded as the detector (logic)
    * - signoff/lna_core.toml
-     - PASS
      - PASS
      - open via in one replica cascode finger (lvs)
    * - signoff/bias_mirror.toml
      - PASS
-     - PASS
      -
    * - signoff/rail_filter.toml
      - PASS
-     - PASS
      -
 
-No row of the specification is pending. The whole-circuit bench takes about 105 s of CPU at one corner with the routed decoder, over the plan's budget of 60 s for one bench, while CI as a whole took 6 min.
+No row is pending. With the pull-up fault applied to a copy, the powerdown bench on the schematic read 0.38 to 1.19 uA over the four corners, over the 1 uA limit at ff_cold alone, which is where the fault is caught.
+
+Each bench is to stay under 60 s of CPU on one thread at one corner. The times below were measured with ``signoff sim signoff/lna.toml BENCH --corner tt --samples 0`` on commit 54f358b (modes on ae7ac8b, whose deck was shortened to fit), eight benches at a time on an 8-core machine, as user and system time of the command and its simulator.
+
+.. list-table:: CPU time of each bench at tt
+   :header-rows: 1
+
+   * - Bench
+     - CPU (s)
+   * - ac, noise, supply, testbus, power, stability, loops
+     - 8 to 10 each
+   * - startup
+     - 14
+   * - powerdown
+     - 15
+   * - compression
+     - 31
+   * - detector
+     - 32
+   * - model
+     - 42
+   * - modes
+     - 52
+   * - system
+     - 125
+   * - logic, flow
+     - under 2 each
+
+The whole-circuit bench (system) is over its budget, for the reason that the note on its CPU time gives. CI as a whole took 6 min on 8 cores.

@@ -39,27 +39,7 @@ Findings on the architecture
      - A two-finger replica of a 0.15 um M1 spreads 5.0 % to 6.4 % in current, so the worst of 20 samples at -40 C is near 13.5 %.
      - serious
      - M1 is 0.3 um long with identical repeated fingers for M1 and M1R. The budget is 3 % systematic and 10 % for the worst of 20 samples at -40 C.
-     - The atest row at every corner and the atest_mismatch row. The mismatch record (``make mismatch``) and a 20-sample testbus run at ss_cold on the schematic, both under Mismatch below.
-   * - R6
-     - A DC-coupled stability port at OUT draws about 3.6 mA through 50 ohm and drives M1 and M2 into triode, so mu reads high.
-     - moderate
-     - Port 2 is AC-coupled through 10 nF beside the mixer load, and the stability bench compares M1's current with the plain operating point.
-     - The stability row. The bench withholds mu_min when the currents differ by more than 1 %.
-   * - R7
-     - In moderate inversion M1's gain expands, so a cubic fitted to the low levels never compresses.
-     - moderate
-     - The model bounds OUT between M2's triode edge and VDDF and fits that limit with the cubic term.
-     - The model_gain and model_p1db rows at every corner. The datasheet lists the model's P1dB beside the transistors' at every corner.
-   * - R8
-     - An instance temperature on the NF source resistor can add the nominal temperature, so a true 6.3 dB reads about 6.0 dB.
-     - moderate
-     - The noise bench measures a plain 50 ohm pad in the same run through the same formula.
-     - The nf row, and the pad row of the project's own configuration.
-   * - R9
-     - A detector law taken in gate volts misses the coupling divider, so the gain estimate reads 2.3 dB low.
-     - moderate
-     - The coupling factor is 0.9 or more by design and is measured by an AC run in the detector bench.
-     - The detector_gain stretch row.
+     - The atest row at every corner and the atest_mismatch row. The mismatch record (``make mismatch``) runs the testbus bench with 300 fixed-seed samples at tt and ss_cold and the ac bench with 20 samples at tt, with lna_core, bias_mirror and rail_filter extracted. The page Mismatch gives its statistics. The worst of 300 samples lies about 3 sigma from the mean, so it is no measure of the architecture's budget for the worst of 20.
 
 Cases from the second reading
 -----------------------------
