@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.system_post import FREQUENCY, PERIODS, finish
-from measure import compression, rawfile
+from benches.system_post import finish, window_gain
+from measure import rawfile
 
 # window ends: power-down from the operating point, 1 us after EN rises, 0.17 us after it falls
 WINDOW_ENDS = {"off": 30e-9, "on": 1.03e-6, "off_again": 1.2e-6}
@@ -12,20 +12,15 @@ WINDOW_ENDS = {"off": 30e-9, "on": 1.03e-6, "off_again": 1.2e-6}
 # power-down must take at least this much off the normal gain
 ISOLATION_FLOOR_DB = 30.0
 
-# the supply current at the operating point in power-down, with the margin of the powerdown bench's own row
+# the supply current at the operating point in power-down, at the limit of the powerdown bench's row
 OFF_CURRENT_CEILING_UA = 1.0
-
-
-def gain_at(plot, end):
-    keep = (plot["time"] > end - (PERIODS + 1) / FREQUENCY) & (plot["time"] <= end + 1e-15)
-    return compression.gain_db(plot["time"][keep], plot["v(out)"][keep], plot["v(emf)"][keep], FREQUENCY, PERIODS)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     plot = rawfile.last(folder / "modes.raw", "Transient Analysis")
 
-    gains = {mode: gain_at(plot, end) for mode, end in WINDOW_ENDS.items()}
+    gains = {mode: window_gain(plot, end) for mode, end in WINDOW_ENDS.items()}
     for mode, gain in gains.items():
         print(f"{mode}_gain_db = {gain:.3f}")
 

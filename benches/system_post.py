@@ -9,7 +9,6 @@ from measure import compression, figures, rawfile
 FREQUENCY = 2.44e9
 PERIODS = 20
 WINDOW_ENDS = {"00": 2.4e-6, "01": 2.51e-6, "11": 2.64e-6, "10": 3.04e-6}
-TESTER_HOLD = 0.9
 
 # the tester holds ATEST at 0 V until here, while VDD comes up
 RAMP_END = 0.3e-6
@@ -36,9 +35,15 @@ def value_at(plot, name, time):
     return float(np.interp(time, plot["time"], plot[name]))
 
 
-def window(plot, end, periods=PERIODS):
-    keep = (plot["time"] > end - (periods + 1) / FREQUENCY - DRIFT_GAP) & (plot["time"] <= end + 1e-15)
+def window(plot, end):
+    keep = (plot["time"] > end - (PERIODS + 1) / FREQUENCY - DRIFT_GAP) & (plot["time"] <= end + 1e-15)
     return {name: vector[keep] for name, vector in plot.items()}
+
+
+def window_gain(plot, end):
+    """Gain from the source EMF to OUT over the last periods before end."""
+    part = window(plot, end)
+    return compression.gain_db(part["time"], part["v(out)"], part["v(emf)"], FREQUENCY, PERIODS)
 
 
 def ramp_checks(plot):
@@ -108,8 +113,7 @@ def main():
 
     gains = []
     for code, end in WINDOW_ENDS.items():
-        part = window(plot, end)
-        gain = compression.gain_db(part["time"], part["v(out)"], part["v(emf)"], FREQUENCY, PERIODS)
+        gain = window_gain(plot, end)
         print(f"code_{code}_gain_db = {gain:.3f}")
         gains.append(gain)
 

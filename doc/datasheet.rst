@@ -129,7 +129,7 @@ Test bus use
 
 ATEST must be held at 0 V by the tester while VDD is down. The replica's transmission gate has a PMOS whose gate is low while VDD is still low, so a tester that drives ATEST during the ramp would push current into the chip.
 
-In code 01 the tester holds ATEST at 0.9 V and reads its current, a tenth of M1's drain current. The hold should be closed after the code is written and opened before the next code, because the clamp of codes 00 and 11 would otherwise draw current from it. In code 10 ATEST is read by a voltmeter. Code 10 should be entered from code 00 or 11, in which ATEST is clamped to VSS, and the reading taken 0.4 us or more after the code edge. The whole-circuit bench models the tester's line as 2 pF, which shares DET's charge, and at that time DET reads within 0.2 mV of its settled value at every corner, far inside the 0.87 mV that moves the detector's gain estimate by 1 dB at -40 dBm. A larger line capacitance needs a longer wait, because DET then recovers into the 1 pF hold capacitor and the line together.
+In code 01 the tester holds ATEST at 0.9 V and reads its current, a tenth of M1's drain current. The hold should be closed after the code is written and opened before the next code, because the clamp of codes 00 and 11 would otherwise draw current from it. In code 10 ATEST is read by a voltmeter. Code 10 should be entered from code 00 or 11, in which ATEST is clamped to VSS, and the reading taken 0.4 us or more after the code edge. The whole-circuit bench models the tester's line as 2 pF, which shares DET's charge, and at that time DET reads within 0.2 mV of its code-00 value at every corner (system bench of the CI run of ae7ac8b, extracted), far inside the 0.87 mV that moves the detector's gain estimate by 1 dB at -40 dBm. A larger line capacitance needs a longer wait, because DET then recovers into the 1 pF hold capacitor and the line together.
 
 Operating conditions
 ====================
