@@ -50,6 +50,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.devices = {}
+        self.stress = []
 
     def layer(self, name):
         number, datatype = LAYERS[name]
@@ -160,6 +161,24 @@ class Drawing:
         self.ptap(x1, y2 - width, x2, y2)
         self.ptap(x1, y1 + width, x1 + width, y2 - width)
         self.ptap(x2 - width, y1 + width, x2, y2 - width)
+
+    def stressed(self, name, model, drain, gate, source, w, l, sa, sb, body="VSS"):
+        """A ratio device whose drawn diffusion lengths, in um from each gate edge, go into the stress netlist."""
+        self.stress.append((name, model, drain, gate, source, body, w, l, snap(sa), snap(sb)))
+
+    def stress_netlist(self, source):
+        """The stressed devices as one subcircuit, stress_CELL, with its nets in sorted order as ports.
+
+        Its parameter on (1 or 0) keeps or drops the drawn sa and sb, so that one deck can set
+        the drawn devices beside the same devices with no stress.
+        """
+        nets = sorted({net for entry in self.stress for net in entry[2:6]})
+        name = self.top.name
+        lines = [f"* drawn sa and sb of {name}'s ratio devices, written by {source}", f".subckt stress_{name} {' '.join(nets)} on=1"]
+        for device, model, drain, gate, source_net, body, w, l, sa, sb in self.stress:
+            lines.append(f"X{device} {drain} {gate} {source_net} {body} {model} W={w} L={l} nf=1 sa={{on*{sa}}} sb={{on*{sb}}}")
+        lines += [".ends", ""]
+        return "\n".join(lines)
 
     def write(self, path):
         path = Path(path)
