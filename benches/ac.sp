@@ -4,7 +4,8 @@ ac bench: gain and input match over the band
 
 Vsupply source 0 {vdd}
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 
 * test bus off

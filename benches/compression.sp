@@ -10,7 +10,8 @@ Vtest1 drive1 0 0
 Vtest0 drive0 0 0
 Xdrive1 drive1 test1 pin_driver
 Xdrive0 drive0 test0 pin_driver
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 Rtester atest hold 1meg
 Vhold hold 0 0.9

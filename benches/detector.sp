@@ -11,7 +11,8 @@ Vtest1 drive1 0 {vdd}
 Vtest0 drive0 0 0
 Xdrive1 drive1 test1 pin_driver
 Xdrive0 drive0 test0 pin_driver
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 
 * voltmeter on ATEST

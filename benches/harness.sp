@@ -8,9 +8,11 @@
 .param lg = 18n
 
 * M1's gate resistance, which the kit's cards leave out (rgatemod = 0) and the
-* capacitance-only extraction does not see: fingers, heads and contacts of the drawn
-* gate (4.17 ohm) and the bars and feed from Cdc (0.6 ohm)
-.param rgate = 4.8
+* capacitance-only extraction does not see, at the corner's poly sheet and contact
+* resistances: 20 fingers of 15 squares contacted at both ends, then at each of the four
+* bar ends the heads (0.37 squares a finger), 58 licon and 40 mcon cuts, and 0.6 ohm of
+* feed from Cdc
+.param rgate = {15*sw_rp1/12/20 + (0.37*sw_rp1/10 + sw_rcp1/58 + sw_rcl1/40)/4 + 0.6}
 
 * off-core gate inductor with Q = 8 at fc, then M1's gate resistance
 .subckt gate_inductor a rfin

@@ -28,7 +28,8 @@ DECK = """loop bench: beta multiplier loop gain and diode replica phase margin
 
 Vsupply source 0 {{vdd}}
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 Xidle test1 test0 atest bus_off
 Rsource 0 a 50

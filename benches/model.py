@@ -15,7 +15,7 @@ from measure import compression, fitting, rawfile
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches/harness.sp"
 MODEL = "coexist_lna_model"
-DUT = "Xdut vdd 0 rfin out test1 test0 en atest coexist_lna"
+DUT = "Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna"
 BENCHES = ["ac", "noise", "compression", "supply"]
 
 # figures that each bench deck prints, which the runs must all give

@@ -5,7 +5,8 @@ power bench: supply power with the test bus off
 * supply ramp, 0 to 1 us
 Vsupply source 0 pwl(0 0 1u {vdd})
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 
 * test bus off

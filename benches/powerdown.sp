@@ -5,7 +5,8 @@ powerdown bench: power-down supply current and wake-up from EN, cycled, and afte
 * supply ramp, 0 to 1 us
 Vsupply source 0 pwl(0 0 1u {vdd})
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 
 * EN from an SoC register, in units of VDD with 1 ns edges
 * The first run powers up with EN high, then drops EN at 5, 10 and 15 us and raises it

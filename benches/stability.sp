@@ -6,7 +6,8 @@ Vsupply source 0 {vdd}
 
 * ported copy
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 Xidle test1 test0 atest bus_off
 Vport1 a 0 dc 0 ac 1 portnum 1 z0 50
@@ -17,7 +18,8 @@ Vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 
 * plain copy that sets the reference operating point
 Xfeedplain source vddplain supply_feed
-Xplain vddplain 0 rfinplain outplain test1plain test0plain enplain atestplain coexist_lna
+Xplain vddplain 0 rfinplain outplain test1plain test0plain enplain atestplain low_gainplain coexist_lna
+Xnormalplain 0 low_gainplain pin_driver
 Xenableplain source enplain pin_driver
 Xidleplain test1plain test0plain atestplain bus_off
 Rsourceplain 0 aplain 50

@@ -6,7 +6,8 @@ startup bench: power-up on slow and fast supply ramps and restart from a forced 
 .param ramp = 1u
 Vsupply source 0 pwl(0 0 {ramp} {vdd})
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 
 * test bus off

@@ -4,7 +4,8 @@ supply bench: rejection of supply ripple at the output
 
 Vsupply source 0 dc {vdd} ac 1
 Xfeed source vdd supply_feed
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 
 * test bus off

@@ -14,7 +14,8 @@ Vtest1 drive1 0 pwl(0 0 2.52u 0 2.521u {vdd})
 Vtest0 drive0 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.64u {vdd} 2.641u 0)
 Xdrive1 drive1 test1 pin_driver
 Xdrive0 drive0 test0 pin_driver
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 
 * tester: ATEST held at 0 V through 100 ohm while VDD comes up, then a 10 Mohm voltmeter,

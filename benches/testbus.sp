@@ -17,7 +17,8 @@ Xmirror vdd pb vbg vb2 vbd on on_b 0 bias_mirror
 Xcore rfin vbg vb2 vddf out rep 0 lna_core
 Xdetector out vbd det vdd 0 detector
 Xbus rep det atest en_rep en_rep_b en_det en_clamp vdd 0 test_bus
-Xdecoder test0 test1 en on on_b en_rep en_rep_b en_det en_clamp vdd 0 test_decoder
+Xdecoder test0 test1 en low_gain on on_b en_rep en_rep_b en_det en_clamp low low_b vdd 0 test_decoder
+Xnormal 0 low_gain pin_driver
 Xenable source en pin_driver
 .probe i(Xcore,4)
 

@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-PORTS = ["TEST0", "TEST1", "EN", "ON", "ON_B", "EN_REP", "EN_REP_B", "EN_DET", "EN_CLAMP", "VDD", "VSS"]
+PORTS = ["TEST0", "TEST1", "EN", "LOW_GAIN", "ON", "ON_B", "EN_REP", "EN_REP_B", "EN_DET", "EN_CLAMP", "LOW", "LOW_B", "VDD", "VSS"]
 SUPPLIES = {"VDD", "VSS"}
 DESIGN = "test_decoder"
 ROUTED = "test_decoder_routed"

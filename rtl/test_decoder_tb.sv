@@ -9,10 +9,10 @@ module test_decoder_tb;
     RESERVED = 2'b11
   } code_t;
 
-  // inputs as {EN, TEST1, TEST0}
-  logic [2:0] inputs;
-  logic on, on_b, en_rep, en_rep_b, en_det, en_clamp;
-  logic [5:0] outputs;
+  // inputs as {LOW_GAIN, EN, TEST1, TEST0}
+  logic [3:0] inputs;
+  logic on, on_b, en_rep, en_rep_b, en_det, en_clamp, low, low_b;
+  logic [7:0] outputs;
   int failures = 0;
   int checks = 0;
 
@@ -20,31 +20,36 @@ module test_decoder_tb;
     .TEST0(inputs[0]),
     .TEST1(inputs[1]),
     .EN(inputs[2]),
+    .LOW_GAIN(inputs[3]),
     .ON(on),
     .ON_B(on_b),
     .EN_REP(en_rep),
     .EN_REP_B(en_rep_b),
     .EN_DET(en_det),
-    .EN_CLAMP(en_clamp)
+    .EN_CLAMP(en_clamp),
+    .LOW(low),
+    .LOW_B(low_b)
   );
 
-  assign outputs = {on, on_b, en_rep, en_rep_b, en_det, en_clamp};
+  assign outputs = {on, on_b, en_rep, en_rep_b, en_det, en_clamp, low, low_b};
 
-  // reference model, {ON, ON_B, EN_REP, EN_REP_B, EN_DET, EN_CLAMP}
-  function automatic logic [5:0] expected(input logic [2:0] state);
+  // reference model, {ON, ON_B, EN_REP, EN_REP_B, EN_DET, EN_CLAMP, LOW, LOW_B}
+  function automatic logic [7:0] expected(input logic [3:0] state);
+    logic [1:0] gain;
     if (state[2] === 1'b0)
-      return 6'b010101;
+      return 8'b01010101;
+    gain = state[3] ? 2'b10 : 2'b01;
     case (state[1:0])
-      BUS_OFF:  return 6'b100101;
-      REPLICA:  return 6'b101000;
-      DETECTOR: return 6'b100110;
-      RESERVED: return 6'b100101;
-      default:  return 6'bxxxxxx;
+      BUS_OFF:  return {6'b100101, gain};
+      REPLICA:  return {6'b101000, gain};
+      DETECTOR: return {6'b100110, gain};
+      RESERVED: return {6'b100101, gain};
+      default:  return 8'bxxxxxxxx;
     endcase
   endfunction
 
-  function automatic string bits(input logic [2:0] value);
-    return $sformatf("EN %b TEST %b%b", value[2], value[1], value[0]);
+  function automatic string bits(input logic [3:0] value);
+    return $sformatf("LOW_GAIN %b EN %b TEST %b%b", value[3], value[2], value[1], value[0]);
   endfunction
 
   task automatic check(input string step);
@@ -70,54 +75,55 @@ module test_decoder_tb;
   end
 
   localparam logic [0:3] LEVELS = 4'b01xz;
-  logic [2:0] state;
-  logic [2:0] unknown_states[$];
+  logic [3:0] state;
+  logic [3:0] unknown_states[$];
 
   initial begin
     // one input at X or Z, the others known
     // Icarus reads $isunknown of a variable select of a parameter as 1, so the
     // state is copied into a variable before it is tested.
-    for (int position = 0; position < 3; position++)
+    for (int position = 0; position < 4; position++)
       for (int level = 2; level < 4; level++)
-        for (int known = 0; known < 4; known++) begin
-          state = 3'b000;
+        for (int known = 0; known < 8; known++) begin
+          state = 4'b0000;
           state[position] = LEVELS[level];
-          state[(position + 1) % 3] = known[0];
-          state[(position + 2) % 3] = known[1];
+          state[(position + 1) % 4] = known[0];
+          state[(position + 2) % 4] = known[1];
+          state[(position + 3) % 4] = known[2];
           unknown_states.push_back(state);
         end
 
     // power-on, register not yet reset
-    inputs = 3'bxxx;
+    inputs = 4'bxxxx;
     #10;
-    inputs = 3'bzzz;
+    inputs = 4'bzzzz;
     #10;
 
-    // SoC reset holds EN and TEST at 0
-    inputs = 3'b000;
+    // SoC reset holds LOW_GAIN, EN and TEST at 0
+    inputs = 4'b0000;
     #10;
     check("reset");
 
     // every input combination after every other
-    for (int from = 0; from < 8; from++) begin
-      for (int to = 0; to < 8; to++) begin
-        inputs = from[2:0];
+    for (int from = 0; from < 16; from++) begin
+      for (int to = 0; to < 16; to++) begin
+        inputs = from[3:0];
         #10;
-        check($sformatf("from %s", bits(from[2:0])));
-        inputs = to[2:0];
+        check($sformatf("from %s", bits(from[3:0])));
+        inputs = to[3:0];
         #10;
-        check($sformatf("from %s to %s", bits(from[2:0]), bits(to[2:0])));
+        check($sformatf("from %s to %s", bits(from[3:0]), bits(to[3:0])));
       end
     end
 
     // every input combination after an X or Z on each input in turn
     foreach (unknown_states[index]) begin
-      for (int to = 0; to < 8; to++) begin
+      for (int to = 0; to < 16; to++) begin
         inputs = unknown_states[index];
         #10;
-        inputs = to[2:0];
+        inputs = to[3:0];
         #10;
-        check($sformatf("from %s to %s", bits(unknown_states[index]), bits(to[2:0])));
+        check($sformatf("from %s to %s", bits(unknown_states[index]), bits(to[3:0])));
       end
     end
 

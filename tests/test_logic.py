@@ -5,32 +5,32 @@ import pytest
 
 from benches import logic
 
-CLEAN = """checks = 321
+CLEAN = """checks = 1537
 failures = 0
 rtl/test_decoder_tb.sv:112: $finish called at 1310000 (1ps)
 """
 
-FAILING = """error: from EN 1 TEST 11: EN 1 TEST 11 gives 100110, expected 100101
-error: from EN 1 TEST 10 to EN 1 TEST 11: EN 1 TEST 11 gives 100110, expected 100101
-checks = 321
+FAILING = """error: from LOW_GAIN 0 EN 1 TEST 11: LOW_GAIN 0 EN 1 TEST 11 gives 10011001, expected 10010101
+error: from LOW_GAIN 0 EN 1 TEST 10 to LOW_GAIN 0 EN 1 TEST 11: LOW_GAIN 0 EN 1 TEST 11 gives 10011001, expected 10010101
+checks = 1537
 failures = 2
 """
 
 
 def test_counts_of_a_clean_run():
-    assert logic.counts(CLEAN) == (0, 321)
+    assert logic.counts(CLEAN) == (0, 1537)
 
 
 def test_counts_of_a_failing_run():
-    assert logic.counts(FAILING) == (2, 321)
+    assert logic.counts(FAILING) == (2, 1537)
 
 
 @pytest.mark.parametrize("log", [
-    "checks = 321\n",
+    "checks = 1537\n",
     "failures = 0\n",
-    "checks = 321\nfailures = 0\nfailures = 0\n",
-    "checks = 321\nfailures = none\n",
-    "checks = 321\nfailures = -1\n",
+    "checks = 1537\nfailures = 0\nfailures = 0\n",
+    "checks = 1537\nfailures = none\n",
+    "checks = 1537\nfailures = -1\n",
     "checks = 0\nfailures = 0\n",
     "",
 ])
@@ -43,7 +43,7 @@ def test_a_count_that_disagrees_with_the_error_lines_fails():
     with pytest.raises(logic.LogicError):
         logic.counts(FAILING.replace("failures = 2", "failures = 0"))
     with pytest.raises(logic.LogicError):
-        logic.counts("error: reset: EN 0 TEST 00 gives unknown outputs x1x1x1\n" + CLEAN)
+        logic.counts("error: reset: LOW_GAIN 0 EN 0 TEST 00 gives unknown outputs x1x1x1x1\n" + CLEAN)
 
 
 def simulate(folder, decoder):
@@ -57,7 +57,7 @@ def simulate(folder, decoder):
 
 
 def test_the_testbench_passes_the_decoder(tmp_path):
-    assert simulate(tmp_path, logic.ROOT / "rtl/test_decoder.sv") == (0, 321)
+    assert simulate(tmp_path, logic.ROOT / "rtl/test_decoder.sv") == (0, 1537)
 
 
 @pytest.mark.parametrize("slip", [
@@ -66,10 +66,12 @@ def test_the_testbench_passes_the_decoder(tmp_path):
     ("assign EN_CLAMP = ~(EN_REP | EN_DET);", "assign EN_CLAMP = 1'bz;"),
     ("assign EN_REP   = EN & TEST0 & ~TEST1;", "assign EN_REP   = TEST0 & ~TEST1;"),
     ("assign ON_B     = ~EN;", "assign ON_B     = EN;"),
+    ("assign LOW      = EN & LOW_GAIN;", "assign LOW      = LOW_GAIN;"),
+    ("assign LOW_B    = ~LOW;", "assign LOW_B    = ~LOW_GAIN;"),
 ])
 def test_the_testbench_catches_a_slip(tmp_path, slip):
     text = (logic.ROOT / "rtl/test_decoder.sv").read_text()
     assert slip[0] in text
     (tmp_path / "slipped.sv").write_text(text.replace(slip[0], slip[1]))
     failures, checks = simulate(tmp_path, tmp_path / "slipped.sv")
-    assert checks == 321 and failures > 0
+    assert checks == 1537 and failures > 0
