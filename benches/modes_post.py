@@ -6,8 +6,12 @@ import numpy as np
 from benches.system_post import finish, window_gain
 from measure import rawfile
 
-# window ends: power-down from the operating point, 1 us after EN rises, 0.17 us after it falls
-WINDOW_ENDS = {"off": 30e-9, "on": 1.03e-6, "off_again": 1.2e-6}
+# window ends: power-down from the operating point, 1 us after EN rises, 0.25 us after
+# LOW_GAIN rises, 0.17 us after EN falls
+WINDOW_ENDS = {"off": 30e-9, "on": 1.03e-6, "low": 1.28e-6, "off_again": 1.45e-6}
+
+# the gain step's target, read in the whole circuit before the step has fully settled
+STEP_RANGE_DB = (10.0, 14.0)
 
 # power-down must take at least this much off the normal gain
 ISOLATION_FLOOR_DB = 30.0
@@ -29,6 +33,9 @@ def main():
         isolation = gains["on"] - gains[mode]
         if isolation < ISOLATION_FLOOR_DB:
             failures.append(f"{mode}: power-down takes only {isolation:.1f} dB off the gain")
+    step = gains["on"] - gains["low"]
+    if not STEP_RANGE_DB[0] <= step <= STEP_RANGE_DB[1]:
+        failures.append(f"low: the gain steps down {step:.2f} dB")
     off_ua = -1e6 * float(np.interp(WINDOW_ENDS["off"], plot["time"], plot["i(vsupply)"]))
     print(f"off_supply_ua = {off_ua:.4f}")
     if off_ua > OFF_CURRENT_CEILING_UA:

@@ -41,10 +41,10 @@ meas tran settled avg drop from=4u to=5u
 set settled = "$&settled"
 
 * power-down supply current, the mean over the last 0.5 us of each 2 us off phase
-* (the source current is negative)
+* (the source current is negative, and each phase starts at 1 A drawn)
 let pd_current_ua = 0
 foreach start 6.5u 11.5u 16.5u
-  let off = 1
+  let off = -1
   meas tran off avg i(vsupply) from=$start to=$start+0.5u
   if -1e6*off gt pd_current_ua
     let pd_current_ua = -1e6*off
@@ -60,7 +60,7 @@ foreach start 7u 12u 17u
   let stop = $start + 3u
   let end_drop = 0
   let end_share = 1
-  let peak = 0
+  let peak = 99
   meas tran end_drop find drop at=$&stop
   meas tran end_share find share at=$&stop
   meas tran peak max drop from=$start to=$&stop
@@ -93,11 +93,12 @@ alter @ven_shape[pwl] = [ 0 0 3u 0 3.001u 1 ]
 tran 5n 6.1u 0 5n
 let drop = v(xdut.vddf) - v(out)
 let share = v(xdut.xref.kick_source) / v(xdut.xref.ref_source)
-let off_ramp = 1
+let off_ramp = -1
 meas tran off_ramp avg i(vsupply) from=2.5u to=3u
 echo "ramp with EN low: power-down current $&off_ramp A"
 let late_drop = 0
 let late_share = 1
+let late_peak = 99
 meas tran late_drop find drop at=6u
 meas tran late_share find share at=6u
 meas tran late_peak max drop from=3u to=6u

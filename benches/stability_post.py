@@ -18,17 +18,20 @@ def main():
     print(f"rload_drop_v = {plain:.5f}")
     print(f"m1_current_shift_pct = {shift:.5g}")
 
-    sweep = rawfile.last(folder / "stability.raw", "SP Analysis")
-    two_port = rf.network(
-        np.real(sweep["frequency"]), sweep["s_1_1"], sweep["s_2_1"], sweep["s_1_2"], sweep["s_2_2"]
-    )
-    rf.check_forward(two_port, BAND)
+    two_ports = {}
+    for name, raw in (("mu_min", "stability.raw"), ("mu_min_low", "stability_low.raw")):
+        sweep = rawfile.last(folder / raw, "SP Analysis")
+        two_ports[name] = rf.network(
+            np.real(sweep["frequency"]), sweep["s_1_1"], sweep["s_2_1"], sweep["s_1_2"], sweep["s_2_2"]
+        )
+        rf.check_forward(two_ports[name], BAND)
 
     # with the ports pulling M1 off its operating point, mu describes another circuit
     if abs(shift) > SHIFT_LIMIT_PCT:
         print(f"no stability figure: the ports move M1's current by {shift:.3g} % against the plain operating point")
         return
-    print(f"mu_min = {np.min(rf.mu(two_port)):.6g}")
+    for name, two_port in two_ports.items():
+        print(f"{name} = {np.min(rf.mu(two_port)):.6g}")
 
 
 if __name__ == "__main__":
