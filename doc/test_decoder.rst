@@ -1,7 +1,7 @@
 Test decoder
 ============
 
-The test decoder turns EN and the two TEST pins into the power-down controls of the bias and the gate drives of the test bus. It is static logic with no register. EN and TEST are written by an SoC register clocked at 32 MHz, and the SoC holds them at 0 during reset, so the IP comes up powered down with the bus off. The decoder is written in SystemVerilog (rtl/test_decoder.sv), synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd, and the routed netlist is the decoder of every analog bench.
+The test decoder turns EN, LOW_GAIN and the two TEST pins into the power-down controls of the bias, the gate drives of the test bus and the gain-step controls of the cascode. It is static logic with no register. EN, LOW_GAIN and TEST are written by an SoC register clocked at 32 MHz, and the SoC holds them at 0 during reset, so the IP comes up powered down in normal gain with the bus off. The decoder is written in SystemVerilog (rtl/test_decoder.sv), synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd, and the routed netlist is the decoder of every analog bench.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +61,32 @@ The test decoder turns EN and the two TEST pins into the power-down controls of 
      - 0
      - 1
 
+The gain step is decoded in every test code. Power-down holds the cascode's switches in their normal-gain state, where every gate line sits at VB2 or VSS, and bias_mirror clamps VB2 to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - LOW_GAIN
+     - Selects
+     - LOW
+     - LOW_B
+   * - 0
+     - any
+     - power-down, also during SoC reset
+     - 0
+     - 1
+   * - 1
+     - 0
+     - normal gain
+     - 0
+     - 1
+   * - 1
+     - 1
+     - low gain
+     - 1
+     - 0
+
 Ports
 -----
 
@@ -70,7 +96,7 @@ Ports
    * - Port
      - Direction
      - Load or source
-   * - TEST0, TEST1, EN
+   * - TEST0, TEST1, EN, LOW_GAIN
      - input
      - SoC register through 1 kohm (the benches' pin_driver)
    * - ON, ON_B
@@ -85,6 +111,9 @@ Ports
    * - EN_CLAMP
      - output
      - gate of the ATEST clamp
+   * - LOW, LOW_B
+     - output
+     - gates of the cascode's gate-line switches in lna_core
    * - VDD, VSS
      - supply
      - shared 1.8 V rail
@@ -94,7 +123,7 @@ The gate loads of the test bus are the on-state capacitances of its devices, tak
 Verification
 ------------
 
-The testbench (rtl/test_decoder_tb.sv) holds the decoder against a separate table of the five states. It applies every combination of EN, TEST1 and TEST0 after every other, so each of the 64 transitions is checked, and it applies every combination after each of the 24 input values that hold an X or a Z on one input while the others are known. The reset test starts from every input at X and then Z, as before the SoC register is reset, and checks the outputs once reset holds every input at 0. A monitor counts a failure whenever an output is X or Z while every input is known. The bench makes 321 checks, and the logic bench (benches/logic.py) runs it in Icarus and prints its failure count. Icarus exits with 0 after a failed check, so the logic bench fails on a missing count line, a compile error or a count that differs from the bench's own error lines.
+The testbench (rtl/test_decoder_tb.sv) holds the decoder against a separate table of its states. It applies every combination of LOW_GAIN, EN, TEST1 and TEST0 after every other, so each of the 256 transitions is checked, and it applies every combination after each of the 64 input values that hold an X or a Z on one input while the others are known. The reset test starts from every input at X and then Z, as before the SoC register is reset, and checks the outputs once reset holds every input at 0. A monitor counts a failure whenever an output is X or Z while every input is known. The bench makes 1537 checks, and the logic bench (benches/logic.py) runs it in Icarus and prints its failure count. Icarus exits with 0 after a failed check, so the logic bench fails on a missing count line, a compile error or a count that differs from the bench's own error lines.
 
 Flow
 ----
@@ -124,14 +153,14 @@ The kit has no 1.62 V slow library, so the slow corner is the 1.60 V one. flow/t
      - Value
    * - virtual clock soc_clock
      - 31.25 ns (32 MHz), uncertainty 0.2 ns setup and 0.05 ns hold
-   * - input delay of TEST0, TEST1, EN
+   * - input delay of TEST0, TEST1, EN, LOW_GAIN
      - 0.5 ns least, 10 ns greatest
    * - output delay of every output
      - 0 ns least, 10 ns greatest
    * - input drive
      - 1 kohm
    * - output loads
-     - 0.02 pF on EN_REP, EN_DET and EN_CLAMP, 0.07 pF on EN_REP_B, 0.05 pF on ON and ON_B
+     - 0.02 pF on EN_REP, EN_DET, EN_CLAMP, LOW and LOW_B, 0.07 pF on EN_REP_B, 0.05 pF on ON and ON_B
    * - derates
      - 0.95 early and 1.05 late, on cell and net delays
 
