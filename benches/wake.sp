@@ -10,7 +10,8 @@ Vsupply source 0 {vdd}
 Xfeed source vdd supply_feed
 Ven drive_en 0 pwl(0 0 {en_rise} 0 {en_rise + 1n} {vdd})
 Xenable drive_en en pin_driver
-Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
+Xdut vdd 0 rfin out test1 test0 en atest low_gain coexist_lna
+Xnormal 0 low_gain pin_driver
 
 * test bus off
 Xidle test1 test0 atest bus_off
