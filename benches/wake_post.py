@@ -33,24 +33,25 @@ class WakeError(ValueError):
     pass
 
 
-def window_ends():
-    return EN_RISE + SPACING * np.arange(WINDOWS)
+def window_ends(edge=EN_RISE, spacing=SPACING, windows=WINDOWS):
+    return edge + spacing * np.arange(windows)
 
 
 def window_name(end):
     return f"window_{round((end - EN_RISE) * 1e9):04d}ns"
 
 
-def readings(plot):
+def readings(plot, ends=None):
     """Gain in dB, the mean drop across Rload and the start-up leg's share, for each window."""
+    ends = window_ends() if ends is None else ends
     missing = [name for name in ("time",) + VECTORS if name not in plot]
     if missing:
         raise WakeError(f"the record lacks {', '.join(missing)}")
-    if plot["time"][-1] < window_ends()[-1]:
+    if plot["time"][-1] < ends[-1]:
         raise WakeError(f"the record stops at {plot['time'][-1] * 1e6:.3f} us, before the settled window")
 
     gains, drops, shares = [], [], []
-    for end in window_ends():
+    for end in ends:
         part = window(plot, end)
         time = part["time"]
         gains.append(compression.gain_db(time, part["v(out)"], part["v(emf)"], FREQUENCY, PERIODS))
@@ -61,18 +62,20 @@ def readings(plot):
     return np.array(gains), np.array(drops), np.array(shares)
 
 
-def ready_us(inside):
-    """Time from EN's edge to the first window from which every later window is in its band.
+def ready_us(inside, ends=None):
+    """Time from the edge, where the first window ends, to the first window from which every
+    later window is in its band.
 
     inside holds every window but the settled one. A value still outside its band in the
     last of them gives the failing time.
     """
+    ends = window_ends() if ends is None else ends
     inside = np.asarray(inside, dtype=bool)
     if inside.size == 0 or not inside[-1]:
         return FAILING_US
     outside = np.flatnonzero(~inside)
     first = outside[-1] + 1 if outside.size else 0
-    return float((window_ends()[first] - EN_RISE) * 1e6)
+    return float((ends[first] - ends[0]) * 1e6)
 
 
 def wake_figures(gains, drops, shares):
