@@ -30,6 +30,13 @@ CROSSINGS = [
 ]
 CROSSING_BENCHES = ["ac", "noise", "supply", "testbus", "startup", "powerdown", "stability", "compression"]
 
+# the brownout bench's sweep of dip depth and length, at the skewed corners on the low supply
+DIP_CORNERS = [
+    {"name": f"{process}_{name}", "process": process, "vdd": 1.62, "temp": temp, "res": "high", "cap": "high"}
+    for process in ("sf", "fs") for name, temp in (("hot", 85), ("cold", -40))
+]
+DIP_PEAK_CEILING = 1.5
+
 # testbus at 300 samples at tt and ss_cold, ac at 20 samples at tt
 MISMATCH_ROWS = [
     ("atest_mismatch", "testbus.replica_error_pct", 300, ["tt", "ss_cold"]),
@@ -251,9 +258,58 @@ def crossings(jobs):
     problems = [line for corner in CROSSINGS for line in failures(done.stdout, corner["name"])]
     if problems:
         lines += ["", "The runs that gave no value printed:", ""] + [f"- ``{line.strip()}``" for line in problems]
+    dip_lines, dip_unmet, dip_done = dips(project, limits, jobs)
+    lines += dip_lines
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines) + "\n")
-    print(f"doc/crossings.rst: {unmet} unmet, {missing} without a value")
-    return 1 if done.returncode not in (0, 1) else 0
+    print(f"doc/crossings.rst: {unmet} unmet, {missing} without a value, {dip_unmet} dips unmet")
+    return 1 if done.returncode not in (0, 1) or dip_done.returncode not in (0, 1) else 0
+
+
+def dip_figures(log):
+    """Peak ratio and recovery time of each dip that the brownout bench printed, by depth and length."""
+    found = {}
+    for match in re.finditer(r"^dip_(\d+)mv_(\d+)ns_(peak_ratio|recover_us) = (\S+)$", log, re.MULTILINE):
+        depth, length, name, value = match.groups()
+        found.setdefault((int(depth), int(length)), {})[name] = float(value)
+    return found
+
+
+def dips(project, limits, jobs):
+    """The brownout bench at DIP_CORNERS, as a table of peak ratios for the crossings page."""
+    config = BUILD / "dips.toml"
+    write_configuration(config, project, limits, DIP_CORNERS, [])
+    out = BUILD / "dips"
+    command, done = simulate(config.relative_to(ROOT), ["brownout"], out, jobs)
+    runs = {corner["name"]: dip_figures(read_log(out / "spec" / "brownout" / corner["name"] / "run.log"))
+            for corner in DIP_CORNERS}
+    shapes = sorted({shape for found in runs.values() for shape in found}, key=lambda shape: (-shape[0], shape[1]))
+    lines = ["", "Supply dips", "-----------", "",
+             f"``{' '.join(command[:3])} brownout`` dips VDD from 1.62 V with EN high and 0.1 us edges, at each depth and "
+             "length below, and prints M1's greatest current against its settled value and the time from the dip's end "
+             f"until the current stays within 5 %. A peak ratio over {DIP_PEAK_CEILING:g} is marked unmet.", "",
+             ".. list-table:: Peak ratio and recovery (us) after a dip", "   :header-rows: 1", "",
+             "   * - Dip"]
+    lines += [f"     - {corner['name']}" for corner in DIP_CORNERS]
+    unmet = 0
+    for depth, length in shapes:
+        lines.append(f"   * - to {depth / 1e3:g} V for {length / 1e3:g} us")
+        for corner in DIP_CORNERS:
+            entry = runs[corner["name"]].get((depth, length))
+            if not entry or "peak_ratio" not in entry:
+                unmet += 1
+                lines.append("     - no value")
+                continue
+            mark = " (unmet)" if entry["peak_ratio"] > DIP_PEAK_CEILING else ""
+            unmet += bool(mark)
+            lines.append(f"     - {entry['peak_ratio']:.3f}{mark}, {entry.get('recover_us', float('nan')):.3g}")
+    if not shapes:
+        unmet += 1
+        lines += ["   * - no dip was printed", *["     - no value"] * len(DIP_CORNERS)]
+    return lines, unmet, done
+
+
+def read_log(path):
+    return path.read_text() if path.exists() else ""
 
 
 def mismatch(jobs):

@@ -81,3 +81,24 @@ def test_model_figures_are_marked_against_a_lower_limit(value, text):
 def test_model_figures_are_marked_against_an_upper_limit(value, text):
     assert records.marked(value, HIGH) == text
     assert records.marked(None, HIGH) == "no value"
+
+
+DIP_LOG = """dip_900mv_2000ns_peak_ratio = 1.25973
+dip_900mv_2000ns_recover_us = 0.500623
+dip_600mv_500ns_peak_ratio = 1.11604
+note: something else = 3
+dip_300mv_5000ns_recover_us = 99
+"""
+
+
+def test_dip_figures_by_depth_and_length():
+    found = records.dip_figures(DIP_LOG)
+    assert found[(900, 2000)] == {"peak_ratio": 1.25973, "recover_us": 0.500623}
+    assert found[(600, 500)] == {"peak_ratio": 1.11604}
+    assert found[(300, 5000)] == {"recover_us": 99.0}
+    assert len(found) == 3
+
+
+def test_no_dip_figures_in_an_empty_or_garbled_log():
+    assert records.dip_figures("") == {}
+    assert records.dip_figures("dip_900mv_2000ns_peak_ratio 1.2\ndip_x_peak_ratio = 1\n") == {}
