@@ -40,6 +40,26 @@ Findings on the architecture
      - serious
      - M1 is 0.3 um long with identical repeated fingers for M1 and M1R. The budget is 3 % systematic and 10 % for the worst of 20 samples at -40 C.
      - The atest row at every corner and the atest_mismatch row. The mismatch record (``make mismatch``) runs the testbus bench with 300 fixed-seed samples at tt and ss_cold and the ac bench with 20 samples at tt, with lna_core, bias_mirror and rail_filter extracted. The page Mismatch gives its statistics. The worst of 300 samples lies about 3 sigma from the mean, so it is no measure of the architecture's budget for the worst of 20.
+   * - R6
+     - A DC-coupled stability port at OUT draws about 3.6 mA through 50 ohm and drives M1 and M2 into triode, so mu reads high.
+     - moderate
+     - Port 2 is AC-coupled through 10 nF beside the mixer load, and the stability bench compares M1's current with the plain operating point.
+     - The stability, low_gain_stability and stability_bias rows. The bench withholds both mu figures when the currents differ by more than 1 %.
+   * - R7
+     - In moderate inversion M1's gain expands, so a cubic fitted to the low levels never compresses.
+     - moderate
+     - The model bounds OUT between M2's triode edge and VDDF and fits that limit with the cubic term.
+     - The model_gain and model_p1db rows at every corner. The page Model records lists the model's P1dB beside the transistors' at every corner.
+   * - R8
+     - An instance temperature on the NF source resistor can add the nominal temperature, so a true 6.3 dB reads about 6.0 dB.
+     - moderate
+     - The noise benches measure a plain 50 ohm pad in the same run through the same formula, and print no noise figure when it misses 3.01 dB.
+     - The nf and low_gain_nf rows, and the noise_pad row of the project's own configuration.
+   * - R9
+     - A detector law taken in gate volts misses the coupling divider, so the gain estimate reads 2.3 dB low.
+     - moderate
+     - The coupling factor is 0.9 or more by design and is measured by an AC run in the detector bench.
+     - The detector_gain stretch row.
 
 Cases from the second reading
 -----------------------------
@@ -115,7 +135,7 @@ Findings on the architecture's layout, logic and model
      - A source resistor bypassed at RF gives a negative input resistance of about -33 ohm.
      - moderate
      - The fallback for the replica spread is a larger replica or a longer M1, and neither is needed.
-     - The atest_mismatch row. The mismatch record gives a worst of +12.78 % in 300 samples at ss_cold on the extracted core, inside the 15 % limit.
+     - The atest_mismatch row, and the mismatch record on the page Mismatch, whose worst sample lies inside the 15 % limit without either fallback.
 
 Findings on the first cut
 -------------------------
@@ -280,4 +300,4 @@ Mismatch
 
 Finding R5 asks for one 20-sample run of the testbus bench at ss_cold on the schematic, outside CI. It was run as ``signoff sim signoff/lna.toml testbus --corner ss_cold --samples 20`` on the cells of the commit that carries this section, with the sign-off command's fixed seeds. On the schematic, the replica's error against M1's current per finger ran from -7.75 % to +9.86 % over the 20 samples, with a sigma of 4.9 %. The worst sample (number 13) is +9.86 %, inside the architecture's budget of 10 % for the worst of 20 samples at -40 C and the specification's 15 % limit, with 0.14 % of margin against the budget. The nominal error at ss_cold was -0.65 %. The CI run holds the same 20-sample check at tt only, as the atest_mismatch row.
 
-The mismatch record (``make mismatch``) runs the testbus bench with 300 fixed-seed samples at tt and ss_cold and the ac bench with 20 samples at tt, with lna_core, bias_mirror and rail_filter extracted. The replica's error had a sigma of 3.16 % at tt and 4.09 % at ss_cold, with a worst of +9.58 % and +12.78 % respectively, inside the 15 % limit. The worst of 300 samples lies about 3.1 sigma from the mean, so it is no measure of the architecture's budget for the worst of 20. With the same seeds, the 20-sample row at tt now spreads differently from the run on the first cut, since its netlist is another one (split MIM units, no wire estimates, three cells extracted).
+The mismatch record (``make mismatch``) runs the testbus bench with 300 fixed-seed samples at tt and ss_cold and the ac bench with 20 samples at tt, with the drawn cells extracted. Its statistics and worst samples are on the page Mismatch. The worst of 300 samples lies about 3 sigma from the mean, so it is no measure of the architecture's budget for the worst of 20.
