@@ -267,8 +267,8 @@ The drawn design was read again at its waveforms, operating points, drawn cells 
    * - R26
      - The switched cascode gates of a gain step would follow DRAIN1 behind their switches and lose most of the step.
      - serious
-     - Not built yet, since the gain step is not built. Each switched gate line is to get its own MIM capacitor to VSS behind its switch.
-     - Not covered yet.
+     - Each switched gate line of the cascode has its own MIM capacitor to VSS behind its switch, and the ac, noise and stability benches also run in low gain.
+     - The low_gain_step_least, low_gain_step_most, low_gain_nf and low_gain_stability rows at every corner.
    * - R27
      - At ss_cold the gate's tail alone needed about 0.78 us, and holding REPLICA_GATE alone would stop MBOOST and bring the sequence near 1.9 us.
      - serious
@@ -277,13 +277,13 @@ The drawn design was read again at its waveforms, operating points, drawn cells 
    * - R28
      - A low-gain P1dB of -12 dBm needs about 4.5 mA of fundamental, beyond what M1 and its cascode carry at ss_hot.
      - serious
-     - Not built yet, since the gain step is not built. The low-gain target is -16 dBm.
-     - Not covered yet.
+     - The low-gain target is -16 dBm, from eight levels up to -8 dBm.
+     - The low_gain_p1db row at every corner.
    * - R29
      - The low-gain NF of a current-steering step is 8.0 to 8.6 dB at ss_hot, over an 8 dB target.
      - moderate
-     - Not built yet, since the gain step is not built. The low-gain target is 9 dB.
-     - Not covered yet.
+     - The low-gain target is 9 dB.
+     - The low_gain_nf row at every corner.
    * - R30
      - Once bias_ref, detector and test_bus are drawn, their SPICE is no longer simulated, so faults patched into it change nothing.
      - moderate
@@ -294,6 +294,101 @@ The drawn design was read again at its waveforms, operating points, drawn cells 
      - moderate
      - Power-down and wake-up with a tone run in a deck of their own (modes), and each transient states its time-point count.
      - The benches' CPU times in the datasheet's section Sign-off.
+
+Findings on power-down and the repaired start-up
+------------------------------------------------
+
+The design with power-down was read again at its supply dips, EN glitches and wake-up at ss_cold, sf and ff, at a 100 pF tester line, at the planted power-down fault, and at the drawn core and mirror with the kit's stress parameters. The repairs were then reviewed by calculation before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - With EN high, a dip of VDD to 0.9 V for 2 us at sf, 85 C, 1.62 V left VB2 above the start-up sense's threshold but below what MCR needs, so the boost never fired and M1 peaked at 1.57 times its settled current.
+     - serious
+     - The sense compares VB2 with a tracking reference, a diode-connected copy of MCR over a device at MDR's saturation voltage, so it fires whenever MCR starves, whatever VB2's level.
+     - The startup bench's three dips in the startup_peak row at every corner, the configuration signoff/startup_sf.toml at sf, 85 C, 1.62 V, and the dip sweep of the page Crossings at sf and fs, hot and cold.
+   * - R33
+     - The wake-up time was read from M1's current while the gain at ss_cold was still 0.68 dB low.
+     - serious
+     - Wake-up ends when M1's current is within 5 % and the gain within 0.2 dB of their settled values, whichever is later.
+     - The wake row, from the wake bench, and the wake_current row, from the powerdown bench.
+   * - R34
+     - The detector's read-out held on a 2 pF tester line only, and a 100 pF line moved DET by about 100 mV against a 3.35 mV shift.
+     - serious
+     - Not built yet. DET is to be buffered onto ATEST in code 10 and read through a 150 pF line in a deck of its own.
+     - Not covered yet.
+   * - R35
+     - The design leaks 1.5 to 7.6 nA in power-down, so a fault that adds 0.38 to 1.19 uA failed the 1 uA limit at ff_cold alone.
+     - moderate
+     - The design's own budget of 0.1 uA is a row at every corner beside the limit.
+     - The powerdown_budget row, which the planted pull-up fault fails.
+   * - R36
+     - The replica diode was drawn as a lone finger while M1's fingers sit in a long row, and the kit's stress model, which no netlist switched on, set M1's current near 1.29 mA instead of 0.85 mA at tt.
+     - serious
+     - MDR, MCR and MDC are drawn with shared-diffusion dummies like M1's and M2's rows, and the layout script writes the drawn sa and sb of the ratio devices into a netlist of their own.
+     - The stress row at every corner, from the stress bench.
+   * - R37
+     - rail_filter has labels but no pin shapes.
+     - moderate
+     - Not built yet. Pin shapes come with the stacked rail filter.
+     - Not covered yet.
+   * - R38
+     - M2's gates were contacted at one end, about 32 ohm in series with VB2's RF ground.
+     - moderate
+     - Every M2 finger is contacted at both ends.
+     - The nf row on the extracted core, and the note on lna_core's cascode row.
+   * - R39
+     - OUT's strap ran 0.5 um from DRAIN1's along the cascode row, coupling 19.2 fF across the cascode.
+     - moderate
+     - OUT's and DRAIN1's straps are apart, on different layers.
+     - The gain and stability rows on the extracted core.
+   * - R40
+     - The harness held M1's gate resistance at its typical figure at every corner.
+     - moderate
+     - The harness computes it from the drawn gate at each corner's poly sheet and contact resistances.
+     - The nf row at ss_hot and ss_cold, and the note on M1's gate resistance.
+   * - R41
+     - A failed measure printed a passing figure in the power and powerdown benches.
+     - serious
+     - Every measure starts at a value that fails its row, and each worst-of accumulator at its passing end.
+     - Each row's own bench.
+   * - R42
+     - Figures disagreed between documents, and many sizes had no reason beside the device.
+     - moderate
+     - Each figure is stated once, in the page that its run writes, and every size of the cells touched by the gain step has its reason beside it.
+     - The documents. The cells not yet drawn keep their sizes' reasons as they are.
+   * - R43
+     - A brown-out sense on VB2 against REPLICA_GATE plus a gate-source voltage stays high in normal operation, and one on REPLICA_DRAIN is crossed by a LOW_GAIN edge's droop of VB2.
+     - serious
+     - The tracking reference of R32.
+     - SENSE's level in the startup bench at every corner, VB2's droop in the gain-settling bench, and the stress and atest rows.
+   * - R44
+     - The supply dips could not fail in CI, because the brown-out failed only at sf, 85 C, 1.62 V, which no CI corner is.
+     - serious
+     - A configuration of the project's own runs the startup bench at that corner in CI, and a 1.2 V dip tests the sense itself.
+     - signoff/startup_sf.toml.
+   * - R45
+     - A gain-ready wake-up between 1 and 2 us could not be seen in the modes bench's 1 us window.
+     - serious
+     - The wake bench reads the gain in windows to 2.2 us after EN's edge and the settled gain in the same run, and prints a failing time for a gain not ready by its last window.
+     - The wake row.
+   * - R46
+     - Discharging the tester line before code 10 cannot hold the detector reading, since DET recharges the line through about 11 kohm.
+     - serious
+     - Not built yet. DET is to be buffered onto ATEST in code 10.
+     - Not covered yet.
+   * - R47
+     - A follower on ATEST sized for the line would sink more than the replica's current in code 01.
+     - serious
+     - Not built yet. The follower's drain is to be cut by a switch that conducts in code 10 only.
+     - Not covered yet.
 
 Mismatch
 --------
