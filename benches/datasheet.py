@@ -32,12 +32,23 @@ PARAMETERS = [
     ("startup", "Start-up time", "after the 1 us supply ramp", EXTRACTED),
     ("startup_zero", "Start-up time", "from a forced zero-current state", EXTRACTED),
     ("startup_fast", "Start-up time", "after a 0.2 us supply ramp", EXTRACTED),
-    ("startup_peak", "Start-up peak of M1's current", "against settled, worst of both ramps and the restart", EXTRACTED),
+    ("startup_peak", "Start-up peak of M1's current", "against settled, both ramps, the restart and three supply dips", EXTRACTED),
     ("powerdown_current", "Power-down supply current", "EN low, worst of four off phases", EXTRACTED),
-    ("wake", "Wake-up time", "from EN's rising edge to within 5%, worst of four", EXTRACTED),
+    ("powerdown_budget", "Power-down supply current, design budget", "the same figure", EXTRACTED),
+    ("wake", "Wake-up time to a ready amplifier", "from EN's rising edge to current within 5% and gain within 0.2 dB", EXTRACTED),
+    ("wake_current", "Wake-up time of M1's current", "from EN's rising edge to within 5%, worst of four", EXTRACTED),
     ("wake_peak", "Wake-up peak of M1's current", "against settled, worst of four", EXTRACTED),
     ("modes_gain", "Whole-circuit gain after wake-up", "1 us after EN rises, 2.44 GHz tone", EXTRACTED),
     ("stability", "Stability factor mu", "least over 10 MHz to 20 GHz", EXTRACTED),
+    ("low_gain_step_least", "Gain step, normal to low gain", "least over 2.4 to 2.4835 GHz", EXTRACTED),
+    ("low_gain_step_most", "Gain step, normal to low gain", "greatest over 2.4 to 2.4835 GHz", EXTRACTED),
+    ("low_gain_s11", "Low-gain S11", "greatest over 2.4 to 2.4835 GHz", EXTRACTED),
+    ("low_gain_nf", "Low-gain noise figure", "2.44 GHz, source at 290 K", EXTRACTED),
+    ("low_gain_p1db", "Low-gain input 1 dB compression point", "2.44 GHz, eight levels up to -8 dBm", EXTRACTED),
+    ("low_gain_settling", "Gain settling after a LOW_GAIN edge", "to within 0.5 dB, either edge", EXTRACTED),
+    ("low_gain_current", "Low-gain supply current", "against normal gain", EXTRACTED),
+    ("low_gain_stability", "Low-gain stability factor mu", "least over 10 MHz to 20 GHz", EXTRACTED),
+    ("stress", "M1's current shift from drawn stress", "drawn sa and sb against none", EXTRACTED),
     ("beta_loop", "Beta multiplier loop gain", "1 kHz", EXTRACTED),
     ("replica_loop", "Diode replica phase margin", "loop opened at the replica's gate", EXTRACTED),
     ("model_gain", "Model gain error", "2.44 GHz, fitted at the same corner", MODEL),
@@ -57,6 +68,13 @@ PRINTED = [
     ("startup", "supply_peak_ma", "Supply current peak, power-up on a 1 us ramp", "mA"),
     ("powerdown", "wake_supply_peak_ma", "Supply current peak, wake-up from EN", "mA"),
     ("powerdown", "on_supply_ma", "Supply current, settled", "mA"),
+    ("power", "supply_low_ma", "Supply current, settled, low gain", "mA"),
+    ("wake", "current_ready_us", "Wake-up, M1's current within 5%", "us"),
+    ("wake", "gain_ready_us", "Wake-up, gain within 0.2 dB", "us"),
+    ("gain_settling", "down_vb2_droop_mv", "VB2 droop, LOW_GAIN rising", "mV"),
+    ("gain_settling", "up_vb2_droop_mv", "VB2 droop, LOW_GAIN falling", "mV"),
+    ("stress", "m1_plain_ma", "M1's current, no stress (stress bench)", "mA"),
+    ("stress", "m1_ma", "M1's current, drawn stress (stress bench)", "mA"),
 ]
 
 # model parameter, meaning, unit, scale
@@ -236,7 +254,7 @@ def parameters_page(run):
     ]
     lines += list_table("Key parameters", ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "View", "Limit"], body)
     lines += list_table("Parameters per corner", ["Parameter"] + CORNERS + ["Unit", "View", "Limit"], corner_body)
-    lines += list_table("Supply current at power-up and wake-up", ["Parameter"] + CORNERS + ["Unit"],
+    lines += list_table("Supply current, wake-up, gain step and stress", ["Parameter"] + CORNERS + ["Unit"],
                         printed_figures(run / "build" / "signoff" / "lna" / "spec"))
     lines += list_table("Drawn cells", ["Cell", "Area (um2)", "Extracted wiring (fF)", "Verdict"], cells)
     model = run / "build" / "signoff" / "lna" / "spec" / "model"
