@@ -1,10 +1,13 @@
-startup bench: power-up on slow and fast supply ramps and restart from a forced zero-current state
+startup bench: power-up on slow and fast supply ramps, restart from a forced zero-current state and supply dips
 .include ../cells/coexist_lna.spice
 .include harness.sp
 
 * supply ramp, 1 us in the first run and 0.2 us in the second
+* The first run then dips the supply with EN high, which follows it through its driver:
+* to 1.2 V at 27 us, to 0.9 V at 32 us and to 0.6 V at 38 us, each with 0.1 us edges.
 .param ramp = 1u
-Vsupply source 0 pwl(0 0 {ramp} {vdd})
+Vsupply source 0 pwl(0 0 {ramp} {vdd} 27u {vdd} 27.1u 1.2 29.1u 1.2 29.2u {vdd}
++ 32u {vdd} 32.1u 0.9 34.1u 0.9 34.2u {vdd} 38u {vdd} 38.1u 0.6 41.1u 0.6 41.2u {vdd})
 Xfeed source vdd supply_feed
 Xdut vdd 0 rfin out test1 test0 en atest coexist_lna
 Xenable source en pin_driver
@@ -24,11 +27,11 @@ Vhold hold 0 pwl(0 0 12u 0 12.01u 1 15u 1 15.01u 0)
 Shold vdd xdut.pb hold 0 hold_switch
 .model hold_switch sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
 
-* 5200 and 800 time points at most
-.tran 5n 26u 0 5n
+* 9000 and 800 time points at most
+.tran 5n 45u 0 5n
 
 .control
-save v(xdut.vddf) v(out) v(xdut.xref.kick_source) v(xdut.xref.ref_source) i(vsupply)
+save v(xdut.vddf) v(out) v(xdut.xref.kick_source) v(xdut.xref.ref_source) i(vsupply) v(xdut.xmirror.sense)
 run
 
 * M1's current as the drop across Rload
@@ -43,6 +46,11 @@ let share = v(xdut.xref.kick_source) / v(xdut.xref.ref_source)
 let settled = 0
 meas tran settled avg drop from=11u to=12u
 set settled = "$&settled"
+
+* SENSE at the end of the settled window, which a working sense holds near VSS
+let sense_settled_v = 9
+meas tran sense_settled_v find v(xdut.xmirror.sense) at=12u
+echo "sense_settled_v = $&sense_settled_v"
 
 * state at the end of each phase
 let ramp_drop = 0
@@ -72,6 +80,8 @@ end
 * in-rush of the power-up, for the datasheet (the source current is negative)
 meas tran supply_peak_a min i(vsupply) from=0 to=12u
 meas tran supply_settled_a avg i(vsupply) from=11u to=12u
+let ramp_peak = 9
+let zero_peak = 9
 meas tran ramp_peak max drop from=0 to=12u
 meas tran zero_peak max drop from=15u to=26u
 let supply_peak_ma = -supply_peak_a*1e3
@@ -85,6 +95,20 @@ echo "zero_us = $&zero_us"
 set ramp_peak_ratio = "$&ramp_peak_ratio"
 set zero_peak_ratio = "$&zero_peak_ratio"
 
+* supply dips, each from its start until the next dip or the end of the run
+let high_dip_peak = 9
+let mid_dip_peak = 9
+let low_dip_peak = 9
+meas tran high_dip_peak max drop from=27u to=32u
+meas tran mid_dip_peak max drop from=32u to=38u
+meas tran low_dip_peak max drop from=38u to=45u
+let high_dip_peak_ratio = high_dip_peak/settled
+let mid_dip_peak_ratio = mid_dip_peak/settled
+let low_dip_peak_ratio = low_dip_peak/settled
+set high_dip_peak_ratio = "$&high_dip_peak_ratio"
+set mid_dip_peak_ratio = "$&mid_dip_peak_ratio"
+set low_dip_peak_ratio = "$&low_dip_peak_ratio"
+
 * fast ramp, held to the settled current of the slow one
 alterparam ramp = 0.2u
 reset
@@ -95,6 +119,7 @@ let fast_drop = 0
 let fast_share = 1
 meas tran fast_drop find drop at=4u
 meas tran fast_share find share at=4u
+let fast_peak = 9
 meas tran fast_peak max drop from=0 to=4u
 let fast_ramp_us = 99
 if $settled gt 0.1
@@ -108,16 +133,19 @@ let fast_peak_ratio = fast_peak/$settled
 echo "fast_ramp_us = $&fast_ramp_us"
 echo "fast_peak_ratio = $&fast_peak_ratio"
 
-* worst peak of the three phases
-let peak_ratio = fast_peak_ratio
-if $ramp_peak_ratio gt peak_ratio
-  let peak_ratio = $ramp_peak_ratio
-end
-if $zero_peak_ratio gt peak_ratio
-  let peak_ratio = $zero_peak_ratio
+* worst peak of every phase
+* Each phase's peak starts at a 9 V drop, so a phase that was not measured fails here.
+let peak_ratio = 0
+foreach phase_ratio $&fast_peak_ratio $ramp_peak_ratio $zero_peak_ratio $high_dip_peak_ratio $mid_dip_peak_ratio $low_dip_peak_ratio
+  if $phase_ratio gt peak_ratio
+    let peak_ratio = $phase_ratio
+  end
 end
 echo "ramp_peak_ratio = $ramp_peak_ratio"
 echo "zero_peak_ratio = $zero_peak_ratio"
+echo "high_dip_peak_ratio = $high_dip_peak_ratio"
+echo "mid_dip_peak_ratio = $mid_dip_peak_ratio"
+echo "low_dip_peak_ratio = $low_dip_peak_ratio"
 echo "peak_ratio = $&peak_ratio"
 .endc
 .end

@@ -15,8 +15,9 @@ ISLAND_BOTTOM = 24.6
 ISLAND_TOP = 25.4
 
 # pmos row, common-centroid order of replica (r), cascode diode (c) and detector (d) fingers
-# The sense pull-up (s) needs no matching and sits at the row's left end, next to MBOOST.
-FINGER_ORDER = "srcrrdcrrcr"
+# The sense pull-up (s) sits at the row's left end, next to MBOOST, and the tracking
+# reference's pull-up (t), its twin, at the right end, next to MTR.
+FINGER_ORDER = "srcrrdcrrcrt"
 FINGER_LEFT = 22.3
 FINGER_PITCH = 2.2
 FINGER_Y = 13.5
@@ -44,7 +45,24 @@ VSS_RISE = (24.4, 25.9)
 VB2_RISER = (4.6, 5.4)
 REPLICA_RISER = (13.0, 13.8)
 VBG_RISER = (36.4, 37.2)
-BRIDGES = ((6.0, 12.4), (14.4, 35.8), (37.8, 51.0), (53.0, 79.0), (81.0, 91.0))
+VBD_RISER = (82.6, 83.4)
+BRIDGES = ((6.0, 12.4), (14.4, 35.8), (37.8, 51.0), (53.0, 82.0), (84.0, 91.0))
+
+# nmos block right of the pmos row: rows of nine fingers whose centre finger is the device,
+# with four shared-diffusion dummies a side, and MBYPASS
+BLOCK_Y = 19.3
+MDC_X = 52.0
+MTR_X = 58.0
+MSENSE_X = 63.4
+BYPASS_X = 67.6
+MCR_X = 72.2
+MDR_X = 78.3
+VB2_RAIL = (22.28, 22.61)
+BLOCK_TAP = (22.85, 23.26)
+SPINE = (81.07, 81.64)
+
+# sense resistor, three units under the upper capacitor row
+RT_Y = (29.0, 31.2, 33.4)
 
 PIN_PURPOSE = 16
 
@@ -56,9 +74,10 @@ def draw(drawing):
     mirror_row(drawing, anchors)
     clamps(drawing, anchors)
     replica(drawing, anchors)
-    cascode_bias(drawing, anchors)
     detector_bias(drawing, anchors)
     filters(drawing, anchors)
+    nmos_block(drawing, anchors)
+    sense_resistor(drawing, anchors)
     channel(drawing, lower, upper, anchors)
     pins(drawing, lower, upper, anchors)
 
@@ -103,8 +122,8 @@ def mirror_row(drawing, anchors):
             # mid-row and is strapped up to the PB bar over the finger.
             offset = drawing.device("detector_source").dbbox_per_layer(drawing.layer("diff")).bottom
             instance = drawing.place("detector_source", x, FINGER_Y + full.bottom - offset)
-        elif kind == "s":
-            # the sense pull-up is aligned to the top edge, so its gate contact meets the bar
+        elif kind in "st":
+            # the small pull-ups are aligned to the top edge, so their gate contacts meet the bar
             offset = drawing.device("sense_source").dbbox_per_layer(drawing.layer("diff")).top
             instance = drawing.place("sense_source", x, FINGER_Y + full.top - offset)
         else:
@@ -123,13 +142,17 @@ def mirror_row(drawing, anchors):
     # The sense pull-up drains on its outer strip, which runs down to the SENSE line.
     pads = []
     for kind, instance in fingers:
-        source, drain, pad = (small_terminals if kind == "s" else mos_terminals)(drawing, instance)
+        source, drain, pad = (small_terminals if kind in "st" else mos_terminals)(drawing, instance)
         pads.append(pad)
         if kind == "s":
             source, drain = drain, source
             drawing.rect("met1", drain.left, SENSE_LINE[0], drain.right, drain.bottom)
             via(drawing, "met1", "met2", drain.center().x, SENSE_LINE[0] + 0.03, SENSE_LINE[1] - 0.04)
             anchors["sense_drain"] = drain
+        elif kind == "t":
+            y = drain.center().y
+            via(drawing, "met1", "met2", drain.center().x, y - 0.165, y + 0.165)
+            anchors["track_drain"] = (drain.center().x, y)
         else:
             track = {"r": REPLICA_TRACK, "c": CASCODE_TRACK, "d": VBD_TRACK}[kind]
             via(drawing, "met1", "met2", drain.center().x, track[0], track[1])
@@ -157,58 +180,20 @@ def mirror_row(drawing, anchors):
 
 
 def replica(drawing, anchors):
-    """MDR and MCR side by side, then MBYPASS and MBOOST, all between the clamps and the row."""
-    diode = drawing.place("replica_diode", 14.0, 11.6)
-    diode_diff = drawing.shapes(diode, "diff")[0]
-    cascode_flipped_bottom = -drawing.device("replica_cascode").dbbox_per_layer(drawing.layer("diff")).top
-    cascode = drawing.place("replica_cascode", 15.3, diode_diff.bottom - cascode_flipped_bottom, mirror=True)
+    """MBOOST left of the row, with its links to VB2, VDD, SENSE and PB, and a p-tap beside the clamps."""
     boost = drawing.place("boost", 18.3, 13.3)
-
-    # MBYPASS is flipped like MCR, with its gate contact on the SENSE line
-    pad = drawing.device("cascode_diode").dbbox_per_layer(drawing.layer("met1"))
-    bypass = drawing.place("cascode_diode", 16.8, sum(SENSE_LINE) / 2 + pad.top - 0.115, mirror=True)
-
-    diode_source, diode_drain, diode_gate = mos_terminals(drawing, diode)
-    cascode_source, cascode_drain, cascode_gate = mos_terminals(drawing, cascode)
     boost_source, boost_drain, boost_gate = mos_terminals(drawing, boost)
-    bypass_source, bypass_drain, bypass_gate = mos_terminals(drawing, bypass)
 
-    # implant between the pair
-    implant = bounding(box for instance in (diode, cascode) for box in drawing.shapes(instance, "nsdm"))
-    drawing.rect("nsdm", implant.left, implant.bottom, implant.right, implant.top)
-
-    # replica track from the mirror row to the clamp
-    drawing.rect("met2", anchors["replica_clamp"], REPLICA_TRACK[0], anchors["replica_right"], REPLICA_TRACK[1])
+    # replica track from the clamp, through the row, to the nmos block
     drawing.rect("met2", REPLICA_RISER[0], REPLICA_TRACK[0], REPLICA_RISER[1], ISLAND_TOP)
 
-    # MDR gate, MCR drain and MBYPASS drain on the track
-    gate_x = diode_gate.center().x
-    drawing.rect("met1", gate_x - 0.16, diode_gate.bottom, gate_x + 0.16, REPLICA_TRACK[1])
-    via(drawing, "met1", "met2", gate_x, REPLICA_TRACK[0], REPLICA_TRACK[1])
-    for drain in (cascode_drain, bypass_drain):
-        drawing.rect("met1", drain.left, drain.top, drain.right, REPLICA_TRACK[1])
-        via(drawing, "met1", "met2", drain.center().x, REPLICA_TRACK[0], REPLICA_TRACK[1])
-
-    # REPLICA_DRAIN, carried over MCR's drain to MBYPASS on met2
-    middle = diode_drain.center().y
-    drawing.rect("met1", diode_drain.left, middle - 0.2, cascode_source.right, middle + 0.2)
-    drawing.label("met1", "REPLICA_DRAIN", (diode_drain.left + cascode_source.right) / 2, middle)
-    jumper = (bypass_source.top - 0.75, bypass_source.top - 0.42)
-    via(drawing, "met1", "met2", cascode_source.center().x, *jumper)
-    via(drawing, "met1", "met2", bypass_source.center().x, *jumper)
-    drawing.rect("met2", cascode_source.center().x, jumper[0], bypass_source.center().x, jumper[1])
-
-    # MDR source to its tap, and the tap down to the VSS line
-    tap_bottom = 7.0
-    tap_left = diode_source.left - 1.2
-    drawing.ptap(tap_left, tap_bottom, diode_source.right + 0.18, tap_bottom + 0.41)
-    drawing.rect("met1", diode_source.left, tap_bottom, diode_source.right, diode_source.bottom)
+    # p-tap between the clamps and MBOOST, down to the VSS line
+    tap_left, tap_bottom = 12.6, 7.0
+    drawing.ptap(tap_left, tap_bottom, tap_left + 1.7, tap_bottom + 0.41)
     drawing.cuts("met1", "met2", tap_left, tap_bottom, tap_left + 0.4, tap_bottom + 0.41)
     drawing.rect("met2", tap_left, VSS_LINE[0], tap_left + 0.4, tap_bottom + 0.41)
 
-    # VB2 line from the riser at the left edge to MCR's gate and MBOOST's source
-    gate_x = cascode_gate.center().x
-    drawing.cuts("met1", "met2", gate_x - 0.165, cascode_gate.top - 0.345, gate_x + 0.165, cascode_gate.top - 0.015)
+    # VB2 line from the riser at the left edge to MBOOST's source
     via(drawing, "met1", "met2", boost_source.center().x, *VB2_LINE)
     drawing.rect("met2", VB2_RISER[0], VB2_LINE[0], boost_source.center().x + 0.165, VB2_LINE[1])
 
@@ -221,15 +206,12 @@ def replica(drawing, anchors):
     drawing.cuts("met1", "met2", ntap_x, NTAP[0], ntap_x + 0.33, NTAP[1])
     drawing.rect("met2", x - 0.165, link[0], ntap_x + 0.33, link[1])
 
-    # SENSE: MBOOST's gate over to the pull-up's drain, and the line to MBYPASS and the clamps
+    # SENSE: MBOOST's gate over to the pull-up's drain, and the line from the clamps
     gate_x = boost_gate.center().x
     drain = anchors["sense_drain"]
     drawing.cuts("met1", "met2", gate_x - 0.165, boost_gate.bottom, gate_x + 0.165, boost_gate.bottom + 0.33)
     drawing.cuts("met1", "met2", drain.center().x - 0.165, drain.top - 0.42, drain.center().x + 0.165, drain.top - 0.09)
     drawing.rect("met2", gate_x - 0.165, drain.top - 0.42, drain.center().x + 0.165, boost_gate.bottom + 0.33)
-    gate_x = bypass_gate.center().x
-    drawing.cuts("met1", "met2", gate_x - 0.165, bypass_gate.top - 0.345, gate_x + 0.165, bypass_gate.top - 0.015)
-    drawing.rect("met2", anchors["sense_left"], SENSE_LINE[0], drain.center().x + 0.165, SENSE_LINE[1])
     drawing.label("met2", "SENSE", gate_x + 1.0, sum(SENSE_LINE) / 2)
 
     # PB down to its pin, left of the row
@@ -242,27 +224,20 @@ def replica(drawing, anchors):
 
 
 def clamps(drawing, anchors):
-    """MSENSE and three clamps in a row left of the start-up group, and the VBD clamp under the pmos row."""
-    sense, sense_gate, sense_source = flipped_clamp(drawing, 6.8)
-    vb2, vb2_gate, _ = flipped_clamp(drawing, 8.4)
+    """Three clamps in a row left of MBOOST, and the VBD clamp under the pmos row."""
+    vb2, vb2_gate, vb2_source = flipped_clamp(drawing, 8.4)
     sense_clamp, sense_clamp_gate, _ = flipped_clamp(drawing, 10.0)
     replica, replica_gate, _ = flipped_clamp(drawing, 11.6)
     vbd, vbd_gate, vbd_source = flipped_clamp(drawing, anchors["vbd_drop"])
 
     # drains up to their lines
-    for drain, line in ((sense, SENSE_LINE), (sense_clamp, SENSE_LINE), (vb2, VB2_LINE)):
+    for drain, line in ((sense_clamp, SENSE_LINE), (vb2, VB2_LINE)):
         drawing.rect("met1", drain.left, drain.top, drain.right, line[1] - 0.04)
         via(drawing, "met1", "met2", drain.center().x, line[1] - 0.37, line[1] - 0.04)
     drawing.rect("met1", replica.left, replica.top, replica.right, REPLICA_TRACK[1])
     via(drawing, "met1", "met2", replica.center().x, REPLICA_TRACK[0], REPLICA_TRACK[1])
-    anchors["sense_left"] = sense.center().x - 0.165
+    anchors["sense_left"] = sense_clamp.center().x - 0.165
     anchors["replica_clamp"] = replica.center().x - 0.165
-
-    # MSENSE gate round to the VB2 line
-    route = (sense_gate.left - 0.85, sense_gate.left - 0.55)
-    drawing.rect("met1", route[0], sense_gate.bottom, sense_gate.right, sense_gate.top)
-    drawing.rect("met1", route[0], sense_gate.bottom, route[1], VB2_LINE[1] - 0.07)
-    via(drawing, "met1", "met2", sum(route) / 2, VB2_LINE[1] - 0.4, VB2_LINE[1] - 0.07)
 
     # VBD clamp drain up to the VBD track, and its own p-tap
     x = vbd.center().x
@@ -274,7 +249,7 @@ def clamps(drawing, anchors):
     drawing.rect("met1", tap[1], vbd_source.bottom, vbd_source.left, vbd_source.top)
 
     # VSS line
-    drawing.rect("met2", sense_source.right - 0.37, VSS_LINE[0], vbd_source.right, VSS_LINE[1])
+    drawing.rect("met2", vb2_source.right - 0.37, VSS_LINE[0], vbd_source.right, VSS_LINE[1])
     drawing.stack("met1", "met3", VSS_RISE[0], VSS_LINE[0], VSS_RISE[1], VSS_LINE[1])
 
     # ON_B line under the gates
@@ -293,29 +268,202 @@ def flipped_clamp(drawing, x):
     return drain, gate, source
 
 
-def cascode_bias(drawing, anchors):
-    """MDC on the cascode track, its source to RC."""
-    diode = drawing.place("cascode_diode", 50.0, 12.0)
-    source, drain, gate = mos_terminals(drawing, diode)
-    via(drawing, "met1", "met2", drain.center().x, CASCODE_TRACK[0], CASCODE_TRACK[1])
-    drawing.rect("met1", drain.left, drain.top, drain.right, gate.top)
-    riser = (51.6, 52.4)
-    drawing.rect("met2", anchors["cascode_left"], CASCODE_TRACK[0], riser[1], CASCODE_TRACK[1])
-    drawing.rect("met2", riser[0], CASCODE_TRACK[0], riser[1], ISLAND_TOP)
+def nmos_block(drawing, anchors):
+    """MDC, MTR, MSENSE, MBYPASS, MCR and MDR right of the pmos row, under the lower capacitor row."""
+    mdc = finger_row(drawing, "diode_row", MDC_X)
+    mtr = finger_row(drawing, "cascode_row", MTR_X)
+    msense = finger_row(drawing, "cascode_row", MSENSE_X)
+    mcr = finger_row(drawing, "cascode_row", MCR_X)
+    mdr = finger_row(drawing, "replica_row", MDR_X)
+    rows = (mdc, mtr, msense, mcr, mdr)
+
+    # ratio devices with their drawn diffusion lengths
+    for name, row, drain, gate, source in (
+            ("MDC", mdc, "CASCODE_DIODE", "CASCODE_DIODE", "CASCODE_SOURCE"),
+            ("MTR", mtr, "TRACK", "TRACK", "SENSE_SOURCE"),
+            ("MSENSE", msense, "SENSE", "VB2", "SENSE_SOURCE"),
+            ("MCR", mcr, "REPLICA_GATE", "VB2", "REPLICA_DRAIN"),
+            ("MDR", mdr, "REPLICA_DRAIN", "REPLICA_GATE", "VSS")):
+        drawing.stressed(name, "sky130_fd_pr__nfet_01v8", drain, gate, source, row["w"], row["l"], row["sa"], row["sb"])
+
+    # MBYPASS, flipped so that its gate contact faces MSENSE's SENSE plate
+    bypass = drawing.place("cascode_diode", BYPASS_X, BLOCK_Y, mirror=True)
+    bypass_left, bypass_right, bypass_gate = mos_terminals(drawing, bypass)
+
+    # one n-implant over the block, so that no gap is left between the rows
+    implant = bounding([box for row in rows for box in drawing.shapes(row["instance"], "nsdm")]
+                       + drawing.shapes(bypass, "nsdm"))
+    drawing.rect("nsdm", implant.left, implant.bottom, implant.right, implant.top)
+
+    # p-tap along the top, joined to the VSS spine right of MDR
+    drawing.ptap(mdc["diff"].left - 0.3, BLOCK_TAP[0], SPINE[1], BLOCK_TAP[1])
+    right = mdr["right"]
+    drawing.rect("met1", right.right, BLOCK_Y - 0.4, SPINE[1], BLOCK_Y + 0.4)
+    drawing.rect("met1", SPINE[0] + 0.14, BLOCK_Y - 0.4, SPINE[1], 25.3)
+    drawing.stack("met1", "met3", SPINE[0] - 0.1, 24.7, SPINE[1] + 0.1, 25.3)
+
+    # VB2 from the riser at the left edge, over the pmos row, to the gates of MCR and MSENSE
+    drawing.rect("met1", VB2_RISER[0], VB2_RAIL[0], mcr["top"].right, VB2_RAIL[1])
+    drawing.cuts("met1", "met2", VB2_RISER[0], VB2_RAIL[0], VB2_RISER[1], VB2_RAIL[1])
+    for row in (msense, mcr):
+        x = row["x"]
+        drawing.rect("met1", x - 0.2, row["top"].top, x + 0.2, VB2_RAIL[0])
+        gate_rail(drawing, row)
+
+    # MDC: gate and drain on CASCODE_DIODE, source down to RC
+    side_rail(drawing, mdc, "right")
+    x = MDC_X + 1.6
+    via(drawing, "met1", "met2", x, CASCODE_TRACK[0], CASCODE_TRACK[1])
+    drawing.rect("met1", x - 0.165, CASCODE_TRACK[0], x + 0.165, mdc["bottom"].top)
+    drawing.rect("met2", anchors["cascode_left"], CASCODE_TRACK[0], x + 0.165, CASCODE_TRACK[1])
+    riser = (MDC_X - 0.4, MDC_X + 0.4)
+    drawing.cuts("met1", "met2", riser[0], mdc["top"].bottom, riser[1], mdc["top"].top)
+    drawing.rect("met2", riser[0], mdc["top"].bottom, riser[1], ISLAND_TOP)
     anchors["cascode_riser"] = riser
-    anchors["cascode_source"] = source
+    left = mdc["left"]
+    rc_left = anchors["rc_left"]
+    rail = (left.left - 0.45, left.left - 0.15)
+    drawing.rect("met1", rail[0], left.bottom, left.left, left.top)
+    drawing.rect("met1", rail[0], rc_left.bottom, rail[1], left.top)
+    drawing.rect("met1", rc_left.left, rc_left.bottom, rail[1], rc_left.top)
+    drawing.label("met1", "CASCODE_SOURCE", sum(rail) / 2, (rc_left.top + left.bottom) / 2)
 
-    # tap beside MDC, tied up to the sheet
-    tap = (51.0, 10.3, 52.9, 10.71)
-    drawing.ptap(*tap)
-    drawing.rect("met1", 52.6, tap[1], 52.9, 25.3)
-    drawing.rect("met1", 52.6, 24.7, 53.9, 25.3)
-    drawing.stack("met1", "met3", 53.3, 24.7, 53.9, 25.3)
+    # MTR: gate and drain on TRACK, fed along the track from the pull-up at the row's end
+    side_rail(drawing, mtr, "left")
+    x, y = anchors["track_drain"]
+    plate = mtr["left"]
+    drawing.rect("met2", x - 0.165, y - 0.165, plate.left + 0.5, y + 0.165)
+    drawing.cuts("met1", "met2", plate.left + 0.05, y - 0.165, plate.left + 0.5, y + 0.165)
+    drawing.label("met2", "TRACK", (x + plate.left) / 2, y)
 
-    # CASCODE_DIODE down to RFC
-    drop = anchors["row_right"] + 1.7
-    via(drawing, "met1", "met2", drop + 0.15, CASCODE_TRACK[0], CASCODE_TRACK[1])
-    anchors["cascode_drop"] = drop
+    # SENSE_SOURCE between MTR and MSENSE, up to RT
+    bridge = (mtr["right"].right, BLOCK_Y - 0.8, msense["left"].left, BLOCK_Y + 0.8)
+    drawing.rect("met1", *bridge)
+    x = (bridge[0] + bridge[2]) / 2
+    via(drawing, "met1", "met2", x, BLOCK_Y - 0.165, BLOCK_Y + 0.165)
+    drawing.rect("met2", x - 0.165, BLOCK_Y - 0.165, x + 0.165, RT_Y[0] + 0.165)
+    drawing.label("met2", "SENSE_SOURCE", x, 23.8)
+    anchors["sense_source_x"] = x
+
+    # SENSE: MSENSE's plate, MBYPASS's gate and the SENSE line from the left
+    plate = msense["right"]
+    pad_y = (bypass_gate.top - 0.35, bypass_gate.top)
+    drawing.rect("met1", plate.left, pad_y[0], bypass_gate.right, pad_y[1])
+    x = plate.center().x
+    drawing.rect("met2", anchors["sense_left"], SENSE_LINE[0], x + 0.165, SENSE_LINE[1])
+    via(drawing, "met1", "met2", x, SENSE_LINE[0], SENSE_LINE[1])
+    link = (REPLICA_TRACK[1] + 0.25, REPLICA_TRACK[1] + 0.58)
+    drawing.rect("met1", x - 0.165, SENSE_LINE[0], x + 0.165, link[1])
+    via(drawing, "met1", "met2", x, *link)
+    drawing.rect("met2", x - 0.165, link[0], x + 0.165, plate.bottom + 0.5)
+    drawing.cuts("met1", "met2", x - 0.165, plate.bottom + 0.05, x + 0.165, plate.bottom + 0.5)
+
+    # REPLICA_GATE: MBYPASS's drain and MCR's drain plate side by side, up from the replica track,
+    # and MDR's gate down to it
+    plate = mcr["left"]
+    drawing.rect("met1", bypass_right.left, BLOCK_Y - 0.5, plate.left, BLOCK_Y + 0.5)
+    x = plate.left + 0.4
+    drawing.rect("met2", anchors["replica_clamp"], REPLICA_TRACK[0], MDR_X + 1.9 + 0.165, REPLICA_TRACK[1])
+    drawing.rect("met2", x - 0.165, REPLICA_TRACK[0], x + 0.165, plate.bottom + 0.5)
+    drawing.cuts("met1", "met2", x - 0.165, plate.bottom + 0.05, x + 0.165, plate.bottom + 0.5)
+    x = MDR_X + 1.9
+    bar = mdr["top"]
+    drawing.rect("met2", x - 0.165, REPLICA_TRACK[0], x + 0.165, bar.top)
+    drawing.cuts("met1", "met2", x - 0.165, bar.bottom, x + 0.165, bar.top)
+
+    # REPLICA_DRAIN: MCR's source plate against MDR's drain plate, and MBYPASS's source over MCR
+    drawing.rect("met1", mcr["right"].right, BLOCK_Y - 0.8, mdr["left"].left, BLOCK_Y + 0.8)
+    lane = (BLOCK_Y + 0.85, BLOCK_Y + 1.18)
+    drawing.rect("met1", bypass_left.left - 0.1, lane[0], bypass_left.right, lane[1])
+    drawing.cuts("met1", "met2", bypass_left.left - 0.1, lane[0], bypass_left.right, lane[1])
+    plate = mcr["right"]
+    drawing.cuts("met1", "met2", plate.right - 0.6, lane[0], plate.right - 0.1, lane[1])
+    drawing.rect("met2", bypass_left.left - 0.1, lane[0], plate.right - 0.1, lane[1])
+    drawing.label("met2", "REPLICA_DRAIN", (bypass_left.right + plate.right) / 2, sum(lane) / 2)
+
+
+def finger_row(drawing, name, x):
+    """A row of nine fingers with one gate, centred on x at BLOCK_Y.
+
+    The four fingers on each side of the centre one are dummies: each side's strips are merged
+    into one met1 plate, so a dummy has its source and drain on one net. The gate pads are joined
+    by a bar above the row and, where the generator puts pads below, by a second bar.
+    """
+    instance = drawing.place(name, x, BLOCK_Y)
+    met1 = drawing.shapes(instance, "met1")
+    strips = sorted((box for box in met1 if box.height() > 1.0), key=lambda box: box.left)
+    pads = [box for box in met1 if box.height() <= 1.0]
+    left = drawing.rect("met1", strips[0].left, strips[0].bottom, strips[4].right, strips[0].top)
+    right = drawing.rect("met1", strips[5].left, strips[5].bottom, strips[9].right, strips[5].top)
+    above = [pad for pad in pads if pad.center().y > BLOCK_Y]
+    below = [pad for pad in pads if pad.center().y < BLOCK_Y]
+    row = {"instance": instance, "x": x, "left": left, "right": right, "bottom": None}
+    row["top"] = drawing.rect("met1", min(pad.left for pad in above), above[0].bottom,
+                              max(pad.right for pad in above), above[0].bottom + 0.35)
+    if below:
+        row["bottom"] = drawing.rect("met1", min(pad.left for pad in below), below[0].top - 0.35,
+                                     max(pad.right for pad in below), below[0].top)
+    diff = drawing.shapes(instance, "diff")[0]
+    gates = sorted((box for box in drawing.shapes(instance, "poly") if box.height() > 1.0), key=lambda box: box.left)
+    centre = gates[4]
+    row.update(diff=diff, w=round(diff.height(), 3), l=round(centre.width(), 3),
+               sa=centre.left - diff.left, sb=diff.right - centre.right)
+    return row
+
+
+def side_rail(drawing, row, side):
+    """A diode's gate bars joined to its drain plate on one side of the row."""
+    plate = row[side]
+    bars = [row["top"]] + ([row["bottom"]] if row["bottom"] else [])
+    low = min(bar.bottom for bar in bars)
+    if side == "right":
+        edge = (plate.right, plate.right + 0.3)
+    else:
+        edge = (plate.left - 0.3, plate.left)
+    drawing.rect("met1", edge[0], low, edge[1], row["top"].top)
+    for bar in bars:
+        drawing.rect("met1", min(edge[0], bar.left), bar.bottom, max(edge[1], bar.right), bar.top)
+
+
+def gate_rail(drawing, row):
+    """The gate bars above and below a row joined on met2 beyond its right plate."""
+    edge = row["right"].right + 0.18
+    for bar in (row["top"], row["bottom"]):
+        drawing.rect("met1", bar.right - 0.2, bar.bottom, edge + 0.33, bar.top)
+        drawing.cuts("met1", "met2", edge, bar.bottom, edge + 0.33, bar.top)
+    drawing.rect("met2", edge, row["bottom"].bottom, edge + 0.33, row["top"].top)
+
+
+def sense_resistor(drawing, anchors):
+    """RT as three units in series under the upper capacitor row, its VSS end down to the channel."""
+    right = anchors["sense_source_x"] + 0.45
+    ends = []
+    for y in RT_Y:
+        instance = drawing.place("sense_resistor", 0, 0, rotation=90)
+        left_end, right_end = resistor_ends(drawing, instance)
+        instance.transform(db.DCplxTrans(1.0, 0, False, right - right_end.right, y))
+        ends.append(resistor_ends(drawing, instance))
+
+    # SENSE_SOURCE onto the first unit's right end
+    x = anchors["sense_source_x"]
+    first_left, first_right = ends[0]
+    drawing.rect("met1", first_right.left, first_right.bottom - 0.04, first_right.right, first_right.top + 0.04)
+    drawing.cuts("met1", "met2", x - 0.165, first_right.bottom - 0.04, x + 0.165, first_right.top + 0.04)
+
+    # series joints
+    second_left, second_right = ends[1]
+    third_left, third_right = ends[2]
+    x = first_left.left + 0.3
+    drawing.rect("met1", x, first_left.bottom, x + 0.3, second_left.top)
+    x = second_right.right - 0.6
+    drawing.rect("met1", x, second_right.bottom, x + 0.3, third_right.top)
+
+    # VSS end down to a stack in the channel
+    x = third_left.right - 0.5
+    drawing.rect("met1", x - 0.2, third_left.bottom - 0.04, x + 0.2, third_left.top + 0.04)
+    drawing.cuts("met1", "met2", x - 0.165, third_left.bottom - 0.04, x + 0.165, third_left.top + 0.04)
+    drawing.rect("met2", x - 0.165, 24.7, x + 0.165, third_left.top + 0.04)
+    drawing.stack("met1", "met3", x - 0.3, 24.7, x + 0.3, 25.3)
 
 
 def detector_bias(drawing, anchors):
@@ -325,7 +473,7 @@ def detector_bias(drawing, anchors):
     via(drawing, "met1", "met2", drain.center().x, VBD_TRACK[0], VBD_TRACK[1])
     drawing.rect("met1", drain.left, drain.top, drain.right, gate.top)
     drawing.rect("met1", gate.left, gate.bottom, drain.right, gate.top)
-    riser = (79.6, 80.4)
+    riser = VBD_RISER
     drawing.rect("met2", anchors["vbd_left"], VBD_TRACK[0], riser[1], VBD_TRACK[1])
     drawing.rect("met2", riser[0], VBD_TRACK[0], riser[1], ISLAND_TOP)
     anchors["vbd_riser"] = riser
@@ -344,17 +492,20 @@ def filters(drawing, anchors):
     rfc_left, rfc_right = resistor_ends(drawing, rfc)
     rc_left, rc_right = resistor_ends(drawing, rc)
     rfg_left, rfg_right = resistor_ends(drawing, rfg)
+    anchors["rc_left"] = rc_left
 
     # RFC from VB2 to CASCODE_DIODE
+    # The drop to the cascode track runs right of the row's n-tap, so it leaves RFC's end on a jog.
     riser = VB2_RISER
     drawing.cuts("met1", "met2", riser[0], rfc_left.bottom, riser[1], rfc_left.top)
     drawing.rect("met2", riser[0], rfc_left.bottom, riser[1], ISLAND_TOP)
-    drop = anchors["cascode_drop"]
+    drop = anchors["ntap_right"] + 0.16
+    drawing.rect("met1", rfc_right.left, rfc_right.bottom, drop + 0.3, rfc_right.top)
     drawing.rect("met1", drop, rfc_right.bottom, drop + 0.3, CASCODE_TRACK[1])
+    via(drawing, "met1", "met2", drop + 0.15, CASCODE_TRACK[0], CASCODE_TRACK[1])
+    anchors["cascode_drop"] = drop
 
-    # RC from CASCODE_SOURCE to VSS
-    source = anchors["cascode_source"]
-    drawing.rect("met1", source.left, rc_left.bottom, source.right, source.bottom)
+    # RC's VSS end
     riser = 90.0
     drawing.rect("met1", riser, rc_right.bottom, riser + 0.3, 25.3)
     drawing.stack("met1", "met3", riser - 0.15, 24.7, riser + 0.45, 25.3)
@@ -401,7 +552,7 @@ def channel(drawing, lower, upper, anchors):
     # CASCODE_DIODE and VBD
     rising(ccd, 51.0, 53.0)
     island(anchors["cascode_riser"])
-    rising(cvbd, 79.0, 81.0)
+    rising(cvbd, VBD_RISER[0] - 0.6, VBD_RISER[1] + 0.6)
     island(anchors["vbd_riser"])
 
 
