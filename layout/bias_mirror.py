@@ -503,7 +503,6 @@ def filters(drawing, anchors):
     drawing.rect("met1", rfc_right.left, rfc_right.bottom, drop + 0.3, rfc_right.top)
     drawing.rect("met1", drop, rfc_right.bottom, drop + 0.3, CASCODE_TRACK[1])
     via(drawing, "met1", "met2", drop + 0.15, CASCODE_TRACK[0], CASCODE_TRACK[1])
-    anchors["cascode_drop"] = drop
 
     # RC's VSS end
     riser = 90.0
