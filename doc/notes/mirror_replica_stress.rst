@@ -1,0 +1,32 @@
+Stress of the mirror's replica devices
+======================================
+
+The kit's nfet card carries BSIM4's length-of-diffusion stress model, which no netlist of the project switches on. In main's drawing MDR was a lone finger with 0.29 um of diffusion on each side of its gate, while M1's fingers sit in a 24-finger row, and MCR and MDC were lone fingers against M2's long row.
+
+MDR, MCR and MDC, and the two copies of MCR in the sense stage (MTR and MSENSE), are now each the centre finger of a nine-finger row drawn by Magic's generator. The four fingers on each side are dummies. All fingers of a row share its gate, and each side's source and drain strips are merged into one met1 plate, so every dummy has its source and drain on one net and carries no current. The schematic lists the dummies with the same connections, and LVS matches them. The layout script gives each centre finger's drawn distances to the ends of its diffusion to ``drawing.stressed``, which writes them into the stress netlist.
+
+====== ============= ========== ========== ==========
+device size (um)     sa (um)    sb (um)    main (um)
+====== ============= ========== ========== ==========
+MDR    4.5 by 0.3    2.65       2.65       0.29
+MCR    4.5 by 0.15   2.23       2.23       0.29
+MDC    2.25 by 0.15  2.23       2.23       0.29
+MTR    4.5 by 0.15   2.23       2.23       new
+MSENSE 4.5 by 0.15   2.23       2.23       new
+====== ============= ========== ========== ==========
+
+A scratch DC deck forced 42.5 uA, the replica current at tt, into diode-connected fingers with and without the drawn sa and sb and compared their gate-source voltages. The figures are at tt. At ss_hot, ss_cold and ff_cold MDR's stay within 0.5 mV of them and MCR's within 2.5 mV.
+
+====================================== =================
+finger, against one with no stress     gate-source shift
+====================================== =================
+MDR as a lone finger (0.29 um a side)  +31.8 mV
+MDR as drawn (2.65 um a side)          -3.1 mV
+M1 finger inside its row (5 um a side) -6.1 mV
+MCR as a lone finger                   +33.2 mV
+MCR as drawn (2.23 um a side)          -7.3 mV
+====================================== =================
+
+Against a finger inside M1's row, MDR needed 38 mV more gate-source voltage as a lone finger and needs 3 mV more as drawn. M1's end fingers sit nearer their diffusion's end, so M1's current against its unstressed value is for the stress bench, which simulates all of M1's fingers with their own sa and sb.
+
+The dummies add gate capacitance on REPLICA_GATE, VB2, CASCODE_DIODE and TRACK. The replica loop's phase margin is 114 degrees at tt and ss_cold (``signoff sim signoff/lna.toml loops --corner C`` on commit 27a32dc, the mirror extracted), against 115 degrees before.
