@@ -47,7 +47,7 @@ let settled = 0
 meas tran settled avg drop from=11u to=12u
 set settled = "$&settled"
 
-* SENSE at the end of the settled window, which a working sense holds near VSS
+* SENSE at the end of the settled window, which a working sense holds at SENSE_SOURCE, below REPLICA_DRAIN
 let sense_settled_v = 9
 meas tran sense_settled_v find v(xdut.xmirror.sense) at=12u
 echo "sense_settled_v = $&sense_settled_v"
