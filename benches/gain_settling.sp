@@ -46,14 +46,14 @@ Xmixer out mixer_load
 .tran 2n 2.26u 0 2n
 
 .control
-save v(out) v(emf) v(xdut.vddf) v(xdut.xref.kick_source) v(xdut.xref.ref_source) v(xdut.vb2)
+save v(out) v(emf) v(xdut.vddf) v(xdut.xref.kick_source) v(xdut.xref.ref_source) v(xdut.vb2) v(xdut.xmirror.sense)
 run
 rusage time tranpoints
-write settle_down.raw v(out) v(emf) v(xdut.vddf) v(xdut.xref.kick_source) v(xdut.xref.ref_source) v(xdut.vb2)
+write settle_down.raw v(out) v(emf) v(xdut.vddf) v(xdut.xref.kick_source) v(xdut.xref.ref_source) v(xdut.vb2) v(xdut.xmirror.sense)
 
 alter @vgain_shape[pwl] = [ 0 1 50n 1 51n 0 ]
 tran 2n 2.26u 0 2n
 rusage time tranpoints
-write settle_up.raw v(out) v(emf) v(xdut.vddf) v(xdut.xref.kick_source) v(xdut.xref.ref_source) v(xdut.vb2)
+write settle_up.raw v(out) v(emf) v(xdut.vddf) v(xdut.xref.kick_source) v(xdut.xref.ref_source) v(xdut.vb2) v(xdut.xmirror.sense)
 .endc
 .end

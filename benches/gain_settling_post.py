@@ -15,6 +15,7 @@ ENDS = wake_post.window_ends(EDGE, 100e-9, 23)
 BAND_DB = 0.5
 RUNS = {"down": "settle_down.raw", "up": "settle_up.raw"}
 TIMES = ("settle_down_us", "settle_up_us", "settle_us")
+FAILING_SENSE_V = 9.0
 
 
 def settling(plot):
@@ -28,28 +29,33 @@ def settling(plot):
     before = plot["time"] <= EDGE
     after = plot["time"] > EDGE
     figures["vb2_droop_mv"] = 1e3 * (np.mean(plot["v(xdut.vb2)"][before]) - np.min(plot["v(xdut.vb2)"][after]))
+    figures["sense_peak_v"] = float(np.max(plot["v(xdut.xmirror.sense)"][after]))
     return figures
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    worst = 0.0
+    worst, sense = 0.0, 0.0
     try:
         results = {}
         for direction, raw in RUNS.items():
             plot = rawfile.last(folder / raw, "Transient Analysis")
-            if "v(xdut.vb2)" not in plot:
-                raise wake_post.WakeError(f"{raw} lacks v(xdut.vb2)")
+            missing = [name for name in ("v(xdut.vb2)", "v(xdut.xmirror.sense)") if name not in plot]
+            if missing:
+                raise wake_post.WakeError(f"{raw} lacks {', '.join(missing)}")
             results[direction] = settling(plot)
     except (OSError, rawfile.RawFileError, compression.CompressionError, wake_post.WakeError) as error:
         for name in TIMES:
             print(f"{name} = {wake_post.FAILING_US:.3f}")
+        print(f"sense_peak_v = {FAILING_SENSE_V:.3f}")
         sys.exit(f"gain_settling: {error}")
 
     for direction, figures in results.items():
         for name, value in figures.items():
             print(f"{direction}_{name} = {value:.3f}")
         worst = max(worst, figures["settle_us"])
+        sense = max(sense, figures["sense_peak_v"])
+    print(f"sense_peak_v = {sense:.4f}")
     print(f"settle_us = {worst:.3f}")
 
 
