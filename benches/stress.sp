@@ -5,11 +5,12 @@ Vsupply vdd 0 {vdd}
 
 * Two copies of the bias path, one with the drawn sa and sb and one with none. Each is fed
 * the mirror's replica and cascode-diode currents at tt, since the shift is a ratio that
-* the current barely moves, and M1's drains are held by a plain cascode at VB2.
+* the current barely moves, and M1's drains are held by a plain cascode at VB2. The
+* start-up sense's copies (TRACK, SENSE, SENSE_SOURCE) sit at VSS and carry nothing.
 Ireplica vdd gate 42.5u
 Icascode vdd diode 21.25u
 XRC source 0 0 sky130_fd_pr__res_high_po w=0.69 l=38
-Xmirror diode source replica_drain gate diode 0 stress_bias_mirror on=1
+Xmirror diode source replica_drain gate 0 0 0 diode 0 stress_bias_mirror on=1
 Xcore drain1 drain1r gate gate 0 stress_lna_core on=1
 XM2 top diode drain1 0 sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=1
 XM2R topr diode drain1r 0 sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=1
@@ -19,7 +20,7 @@ Vm1r vdd topr 0
 Ireplica_plain vdd gate_plain 42.5u
 Icascode_plain vdd diode_plain 21.25u
 XRC_plain source_plain 0 0 sky130_fd_pr__res_high_po w=0.69 l=38
-Xmirror_plain diode_plain source_plain replica_drain_plain gate_plain diode_plain 0 stress_bias_mirror on=0
+Xmirror_plain diode_plain source_plain replica_drain_plain gate_plain 0 0 0 diode_plain 0 stress_bias_mirror on=0
 Xcore_plain drain1_plain drain1r_plain gate_plain gate_plain 0 stress_lna_core on=0
 XM2_plain top_plain diode_plain drain1_plain 0 sky130_fd_pr__nfet_01v8 W=90 L=0.15 nf=1
 XM2R_plain topr_plain diode_plain drain1r_plain 0 sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=1
