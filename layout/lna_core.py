@@ -25,12 +25,11 @@ UPPER = (0.25, 2.0)
 # the rows' p-tap ring, from the rows' centre
 RING_X = 12.4
 
-# M2's row: from the replica pair outwards, the left device holds 2 fixed, 8 switched
-# output and 7 steering fingers and the right device 3 fixed, 7 switched output and 8
-# steering fingers, each group split across the pair as evenly as its count allows
-M2_LEFT, M2_RIGHT, M2_DUMMY = -5.45, 5.69, (-10.64, 11.12)
-GROUPS_LEFT = (("steer", range(0, 7)), ("out", range(7, 15)), ("fixed", range(15, 17)))
-GROUPS_RIGHT = (("fixed", range(0, 3)), ("out", range(3, 10)), ("steer", range(10, 18)))
+# M2's row: two devices of 17 fingers mirrored about the replica pair, each holding from
+# the pair outwards 3 fixed, 7 switched output and 7 steering fingers
+M2_LEFT, M2_RIGHT, M2_DUMMY = -5.45, 5.45, (-10.64, 10.64)
+GROUPS_LEFT = (("steer", range(0, 7)), ("out", range(7, 14)), ("fixed", range(14, 17)))
+GROUPS_RIGHT = (("fixed", range(0, 3)), ("out", range(3, 10)), ("steer", range(10, 17)))
 
 # M2's gate bars above and below the row, from its centre: met1 from 2.41 to 3.03 over a
 # poly bar that joins a group's heads and carries one more row of contacts
@@ -54,7 +53,7 @@ WELL_FEED = (17.9, 18.3)
 LINE_CAPS = (-11.79, 7.07)
 LINE_CAP_Y = BOTTOM + 15.2
 SWITCH_X = -23.6
-SWITCHES = {"steer_p": 13.0, "out_p": 10.0, "out_n": 6.3, "steer_n": 2.8}
+SWITCHES = {"steer_p": 12.9, "out_p": 8.1, "out_n": 4.3, "steer_n": 1.2}
 
 
 def device_metal(drawing, instance):
@@ -179,9 +178,9 @@ def draw_transistors(drawing):
     # cascode row: dummy, the left device, the replica pair, the right device, dummy
     # The dummies stand apart because M2's end strips are not on VSS.
     dummy_left = block.place("core_m2_dummy", M2_DUMMY[0], top_row)
-    left_strips, left_top, left_bottom = block.place("core_m2_left", M2_LEFT, top_row)
+    left_strips, left_top, left_bottom = block.place("core_m2_half", M2_LEFT, top_row)
     pair, pair_top, pair_bottom = block.place("core_m2r_pair", 0, top_row)
-    right_strips, right_top, right_bottom = block.place("core_m2_right", M2_RIGHT, top_row)
+    right_strips, right_top, right_bottom = block.place("core_m2_half", M2_RIGHT, top_row)
     dummy_right = block.place("core_m2_dummy", M2_DUMMY[1], top_row)
     block.rect("nsdm", M2_DUMMY[0] - 0.49, top_row - 2.375, M2_DUMMY[1] + 0.49, top_row + 2.375)
 
@@ -355,11 +354,12 @@ def switch(drawing, name, x, y):
     boxes = drawing.shapes(instance, "met1")
     strips = sorted((box for box in boxes if box.height() > 0.3), key=lambda box: box.left)
     pads = sorted((box for box in boxes if box.height() < 0.3), key=lambda box: box.center().y)
-    ring = max((box for box in drawing.shapes(instance, "li1") if box.width() > 1.0), key=lambda box: box.top)
+    rings = sorted((box for box in drawing.shapes(instance, "li1") if box.width() > 1.0), key=lambda box: box.top)
+    ring = rings[-1]
     drawing.cuts("li1", "met1", ring.left, ring.bottom - 0.06, ring.right, ring.top + 0.06)
     upper = pads[-1]
     drawing.rect("met1", upper.left, upper.bottom, upper.right, upper.top + 0.1)
-    return strips, pads[0], ring
+    return strips, pads[0], ring, rings[0].bottom
 
 
 def draw_switches(drawing):
@@ -373,7 +373,10 @@ def draw_switches(drawing):
     parts = {}
     for key, y in SWITCHES.items():
         parts[key] = switch(drawing, "core_switch_p" if key.endswith("_p") else "core_switch_n", x, y)
-    drawing.rect("nwell", x - 1.055, SWITCHES["out_p"] - 1.305, x + 1.055, SWITCHES["steer_p"] + 1.305)
+    wells = [drawing.shapes(instance, "nwell")[0] for instance in drawing.top.each_inst()
+             if instance.cell.name.startswith("sky130_fd_pr__pfet")]
+    drawing.rect("nwell", min(w.left for w in wells), min(w.bottom for w in wells),
+                 max(w.right for w in wells), max(w.top for w in wells))
 
     # drains out to the lines' met2 verticals and up to the channel
     out_x, steer_x = -21.7, -22.5
@@ -419,12 +422,11 @@ def draw_switches(drawing):
     # gates from their lower pads to LOW's and LOW_B's met2 lines, which run to the pins
     for keys, line_x, name in ((("out_p", "out_n"), x - 0.4, "LOW"), (("steer_p", "steer_n"), x + 0.4, "LOW_B")):
         for key in keys:
-            pad = parts[key][1]
-            y = SWITCHES[key]
-            drawing.rect("met1", pad.left, y - 1.6, pad.right, pad.top)
-            drawing.rect("met1", min(pad.left, line_x - 0.2), y - 1.6, max(pad.right, line_x + 0.2), y - 1.2)
-            drawing.cuts("met1", "met2", line_x - 0.2, y - 1.6, line_x + 0.2, y - 1.2)
-        drawing.rect("met2", line_x - 0.2, BOTTOM, line_x + 0.2, SWITCHES[keys[0]] - 1.2)
+            pad, below = parts[key][1], parts[key][3] - 0.15
+            drawing.rect("met1", pad.left, below - 0.4, pad.right, pad.top)
+            drawing.rect("met1", min(pad.left, line_x - 0.2), below - 0.4, max(pad.right, line_x + 0.2), below)
+            drawing.cuts("met1", "met2", line_x - 0.2, below - 0.4, line_x + 0.2, below)
+        drawing.rect("met2", line_x - 0.2, BOTTOM, line_x + 0.2, parts[keys[0]][3] - 0.15)
         drawing.pin("met2", name, line_x - 0.2, BOTTOM, line_x + 0.2, BOTTOM + 0.6)
 
 
