@@ -419,16 +419,19 @@ def draw_switches(drawing):
     drawing.rect("met2", well[0], SWITCHES["out_p"] + 0.7, well[1], WELL_FEED[1])
     drawing.rect("met2", well[0], WELL_FEED[0], BLOCK[0] - 11.0, WELL_FEED[1])
 
-    # gates from their lower pads to LOW's and LOW_B's met2 lines, which run to the pins
-    for keys, line_x, name in ((("out_p", "out_n"), x - 0.4, "LOW"), (("steer_p", "steer_n"), x + 0.4, "LOW_B")):
-        for key in keys:
-            pad, below = parts[key][1], parts[key][3] - 0.15
-            drawing.rect("met1", pad.left, below - 0.4, pad.right, pad.top)
-            drawing.rect("met1", min(pad.left, line_x - 0.2), below - 0.4, max(pad.right, line_x + 0.2), below)
-            drawing.cuts("met1", "met2", line_x - 0.2, below - 0.4, line_x + 0.2, below)
-        drawing.rect("met2", line_x - 0.2, BOTTOM, line_x + 0.2, parts[keys[0]][3] - 0.15)
+    # gates from their lower pads to LOW's or LOW_B's met2 line; both lines run from their
+    # pins at the lower edge up past all four switches
+    gate_lines = {"LOW": x - 0.4, "LOW_B": x + 0.4}
+    phases = {"out_p": "LOW", "out_n": "LOW", "steer_p": "LOW_B", "steer_n": "LOW_B"}
+    for key, name in phases.items():
+        line_x = gate_lines[name]
+        pad, below = parts[key][1], parts[key][3] - 0.15
+        drawing.rect("met1", pad.left, below - 0.4, pad.right, pad.top)
+        drawing.rect("met1", min(pad.left, line_x - 0.2), below - 0.4, max(pad.right, line_x + 0.2), below)
+        drawing.cuts("met1", "met2", line_x - 0.2, below - 0.4, line_x + 0.2, below)
+    for name, line_x in gate_lines.items():
+        drawing.rect("met2", line_x - 0.2, BOTTOM, line_x + 0.2, parts["steer_p"][3] - 0.15)
         drawing.pin("met2", name, line_x - 0.2, BOTTOM, line_x + 0.2, BOTTOM + 0.6)
-
 
 def draw(drawing):
     block = draw_transistors(drawing)
