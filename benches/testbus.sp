@@ -14,7 +14,7 @@ Xdrive0 drive0 test0 pin_driver
 Xfilter vdd vddf 0 rail_filter
 Xref vdd pb on on_b 0 bias_ref
 Xmirror vdd pb vbg vb2 vbd on on_b 0 bias_mirror
-Xcore rfin vbg vb2 vddf out rep 0 lna_core
+Xcore rfin vbg vb2 vddf out rep low low_b 0 lna_core
 Xdetector out vbd det vdd 0 detector
 Xbus rep det atest en_rep en_rep_b en_det en_clamp vdd 0 test_bus
 Xdecoder test0 test1 en low_gain on on_b en_rep en_rep_b en_det en_clamp low low_b vdd 0 test_decoder

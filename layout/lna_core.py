@@ -25,11 +25,12 @@ UPPER = (0.25, 2.0)
 # the rows' p-tap ring, from the rows' centre
 RING_X = 12.4
 
-# M2's row: two devices of 17 fingers mirrored about the replica pair, each holding from
-# the pair outwards 3 fixed, 7 switched output and 7 steering fingers
-M2_LEFT, M2_RIGHT, M2_DUMMY = -5.45, 5.45, (-10.64, 10.64)
-GROUPS_LEFT = (("steer", range(0, 7)), ("out", range(7, 14)), ("fixed", range(14, 17)))
-GROUPS_RIGHT = (("fixed", range(0, 3)), ("out", range(3, 10)), ("steer", range(10, 17)))
+# M2's row: from the replica pair outwards, the left device holds 2 fixed, 8 switched
+# output and 7 steering fingers and the right device 3 fixed, 7 switched output and 8
+# steering fingers, each group split across the pair as evenly as its count allows
+M2_LEFT, M2_RIGHT, M2_DUMMY = -5.45, 5.69, (-10.64, 11.12)
+GROUPS_LEFT = (("steer", range(0, 7)), ("out", range(7, 15)), ("fixed", range(15, 17)))
+GROUPS_RIGHT = (("fixed", range(0, 3)), ("out", range(3, 10)), ("steer", range(10, 18)))
 
 # M2's gate bars above and below the row, from its centre: met1 from 2.41 to 3.03 over a
 # poly bar that joins a group's heads and carries one more row of contacts
@@ -178,9 +179,9 @@ def draw_transistors(drawing):
     # cascode row: dummy, the left device, the replica pair, the right device, dummy
     # The dummies stand apart because M2's end strips are not on VSS.
     dummy_left = block.place("core_m2_dummy", M2_DUMMY[0], top_row)
-    left_strips, left_top, left_bottom = block.place("core_m2_half", M2_LEFT, top_row)
+    left_strips, left_top, left_bottom = block.place("core_m2_left", M2_LEFT, top_row)
     pair, pair_top, pair_bottom = block.place("core_m2r_pair", 0, top_row)
-    right_strips, right_top, right_bottom = block.place("core_m2_half", M2_RIGHT, top_row)
+    right_strips, right_top, right_bottom = block.place("core_m2_right", M2_RIGHT, top_row)
     dummy_right = block.place("core_m2_dummy", M2_DUMMY[1], top_row)
     block.rect("nsdm", M2_DUMMY[0] - 0.49, top_row - 2.375, M2_DUMMY[1] + 0.49, top_row + 2.375)
 

@@ -1,6 +1,7 @@
 # devices of lna_core
 device core_m1_row sky130_fd_pr__nfet_01v8 w 4.5 l 0.3 nf 24 guard 0
-device core_m2_half sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 17 guard 0
+device core_m2_left sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 17 guard 0
+device core_m2_right sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 18 guard 0
 device core_m2r_pair sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 2 guard 0
 device core_m2_dummy sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 1 guard 0
 device core_switch_n sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1
