@@ -75,8 +75,8 @@ gives these shares of the output noise: Rload 36.5%, the source 10.8%, Lg's loss
 the harness's gate resistance 1.3%, and the transistors most of the rest. Rload's noise is
 not stepped down with the signal. With a quarter of the signal at OUT, its input-referred
 share is 16 times its share in normal gain, so the output group's fraction sets the
-low-gain NF. The plan's estimate of 8.0 to 8.6 dB at ss_hot (review R29) is 1.1 dB low on
-the extracted core.
+low-gain NF. The design review's estimate of 8.0 to 8.6 dB at ss_hot (finding R29) is 1.1 dB
+low on the extracted core.
 
 Six fixed fingers with 14 switched and 14 steering (drawn and signed off as a trial) give
 these figures on the same benches:
@@ -106,8 +106,8 @@ lna.toml run on that drawing. Its step and NF are from a scratch deck that wires
 cells as testbus.sp does, with the noise bench's source at 290 K. That deck read the
 5-finger figures within 0.08 dB of the benches above. The compression deck run on the
 6-finger extraction, edited to 5 fixed fingers, gave -16.11 and -15.87 dBm, within
-0.02 dB of the drawn 5-finger core. Neither count meets every target. The drawing keeps the 5 of
-the brief, and the choice is left to the plan.
+0.02 dB of the drawn 5-finger core. Neither count meets every target. The drawing keeps 5, whose
+misses are the smaller (0.75 dB of NF at ss_hot and 0.13 dB of P1dB at tt).
 
 Low-gain P1dB
 -------------
@@ -115,8 +115,8 @@ Low-gain P1dB
 The output swing in low gain is a quarter of normal gain's, so the output limit that sets
 P1dB in normal gain (-17.7 dBm) moves up by the step, to near -6 dBm. M1's own peak
 current sets the low-gain P1dB instead (review R28). The fixed-finger count moves it only
-a little (0.6 dB, above). Meeting -16 dBm with margin needs the gate swing reduced, as the
-plan says, with a switched shunt on the gate network.
+a little (0.6 dB, above). Meeting -16 dBm with margin needs the gate swing reduced, with a switched
+shunt on the gate network, and S11 and NF estimated again.
 
 Droop of VB2 and the switch width
 ---------------------------------
@@ -151,5 +151,4 @@ tests/faults/steering_phase_swapped.patch wires the steering line's two switches
 instead of LOW_B, so that both lines take the same phase. In normal gain all 35 fingers
 conduct, and in low gain only the fixed five. The lowgain_ac bench on the patched core's
 extraction reads a step of -2.95 to -4.23 dB at the four corners, and the row
-low_gain_step_least (at least 10 dB) fails at every corner. The patch is not yet listed in
-signoff/lna.toml.
+low_gain_step_least (at least 10 dB) fails at every corner.
