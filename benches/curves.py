@@ -68,7 +68,7 @@ DECKS = {
     "curve_startup": ("startup.sp", [
         keep(".param ramp = 1u"),
         keep("Vhold hold 0 pwl(0 0 12u 0 12.01u 1 15u 1 15.01u 0)"),
-        keep(".tran 5n 26u 0 5n"),
+        keep(".tran 5n 45u 0 5n"),
         after("let settled = 0", "write curve_startup.raw drop i(vsupply)"),
     ]),
 }

@@ -41,6 +41,12 @@ def window_name(end):
     return f"window_{round((end - EN_RISE) * 1e9):04d}ns"
 
 
+def tone_gain(plot, end=None):
+    """Gain in dB from the source EMF to OUT over the last periods of a tone window, or of the plot."""
+    part = plot if end is None else window(plot, end)
+    return compression.gain_db(part["time"], part["v(out)"], part["v(emf)"], FREQUENCY, PERIODS)
+
+
 def readings(plot, ends=None):
     """Gain in dB, the mean drop across Rload and the start-up leg's share, for each window."""
     ends = window_ends() if ends is None else ends
@@ -54,7 +60,7 @@ def readings(plot, ends=None):
     for end in ends:
         part = window(plot, end)
         time = part["time"]
-        gains.append(compression.gain_db(time, part["v(out)"], part["v(emf)"], FREQUENCY, PERIODS))
+        gains.append(tone_gain(part))
         drops.append(compression.mean_level(time, part["v(xdut.vddf)"] - part["v(out)"], FREQUENCY, PERIODS))
         kick = compression.mean_level(time, part["v(xdut.xref.kick_source)"], FREQUENCY, PERIODS)
         reference = compression.mean_level(time, part["v(xdut.xref.ref_source)"], FREQUENCY, PERIODS)
