@@ -179,6 +179,9 @@ def sink(core, gate, out):
     return drive * limit, drive * slope
 
 
+NEWTON_TRIES = 40
+
+
 def steady_state(core, amplitudes, frequency, periods=4, points=64, analysed=2):
     """Fundamental peak and mean of OUT for gate tones of the given peak amplitudes.
 
@@ -201,10 +204,11 @@ def steady_state(core, amplitudes, frequency, periods=4, points=64, analysed=2):
     for index in range(1, time.size):
         gate = amplitudes * np.cos(2 * np.pi * frequency * time[index])
 
-        # The step's residual rises with the new level, so Newton steps that leave the bracket are bisected.
+        # The step's residual rises with the new level, so Newton steps that leave the bracket are
+        # bisected, and after NEWTON_TRIES every step is, because Newton can cycle near the knee.
         low, high = np.full(out.shape, -2.0 - core.rail), np.full(out.shape, 2.0 + 2 * core.rail)
         new = 2 * out - record[index - 2] if index > 1 else out.copy()
-        for _ in range(100):
+        for attempt in range(NEWTON_TRIES + 60):
             current, slope = flow(gate, new)
             residual = core.load_capacitance * (new - out) / step - 0.5 * (current + old)
             low, high = np.where(residual < 0, new, low), np.where(residual > 0, new, high)
@@ -213,7 +217,8 @@ def steady_state(core, amplitudes, frequency, periods=4, points=64, analysed=2):
                 new = new - change
                 break
             guess = new - change
-            new = np.where((guess > low) & (guess < high), guess, 0.5 * (low + high))
+            inside = (guess > low) & (guess < high) & (attempt < NEWTON_TRIES)
+            new = np.where(inside, guess, 0.5 * (low + high))
         else:
             raise FitError("the output did not converge in the compression simulation")
         old = 2 * core.load_capacitance * (new - out) / step - old
