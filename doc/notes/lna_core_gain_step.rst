@@ -109,6 +109,46 @@ cells as testbus.sp does, with the noise bench's source at 290 K. That deck read
 0.02 dB of the drawn 5-finger core. Neither count meets every target. The drawing keeps 5, whose
 misses are the smaller (0.75 dB of NF at ss_hot and 0.13 dB of P1dB at tt).
 
+Three attempts at the NF and P1dB targets
+-----------------------------------------
+
+The share of the output group trades the low-gain NF against the low-gain P1dB, and no
+share meets both targets with the current-steering step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - output group
+     - step (dB)
+     - NF at ss_hot (dB)
+     - P1dB at tt (dBm)
+     - view and run
+   * - 1, drawn
+     - 5 of 20 fingers
+     - 11.86 to 11.95
+     - 9.75
+     - -16.13
+     - extracted, ``signoff run signoff/lna.toml --only spec``
+   * - 2
+     - 6 of 20 fingers
+     - 10.36 to 10.46
+     - 8.82
+     - -16.71
+     - extracted, drawing of commit f5d208e
+   * - 3
+     - 11 of 40 half-width fingers (27.5 %)
+     - 10.87 at ss_hot
+     - 9.56 against 10.11 for attempt 1
+     - -18.87 against -18.66 for attempt 1
+     - schematic core, lowgain_noise at ss_hot and lowgain_compression at tt through a scratch configuration
+
+The schematic core of attempt 3 lacks the extraction's capacitance at RFIN, so its input is
+detuned and its absolute figures are far from the drawn core's. Against attempt 1 on the same
+schematic, it lowers the NF by 0.55 dB and the P1dB by 0.21 dB, which on the drawn core would
+give about 9.2 dB and -16.3 dBm, both outside their targets. The drawn core keeps attempt 1,
+whose misses are the smaller. Both rows stay open with these figures.
+
 Low-gain P1dB
 -------------
 
