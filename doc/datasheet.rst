@@ -6,7 +6,7 @@ coexist-lna is the 2.4 GHz IEEE 802.15.4 receive LNA of a low-power radio SoC on
 
 The amplifier is a single-inductor cascode. The gate inductor Lg resonates the input capacitance of the common-source device M1, and the inductor's own series loss supplies most of the 50 ohm real part of the match, so there is neither a source-degeneration nor a load inductor. M1 runs in moderate inversion, and a cascode M2 isolates its drain from the load. The res_high_po drain load Rload sets the gain. A constant-gm beta-multiplier reference with a resistor of the same type holds gm times Rload over process and temperature, and a cascoded diode replica of one M1 finger sets M1's gate through a high-value poly resistor and a MIM DC block. Rload is fed from a filtered copy of the supply (VDDF), which keeps the logic's ripple off the output.
 
-An envelope detector on the output and a two-finger replica of M1 can be switched to the test pin ATEST by the test code TEST[1:0], so that the gain and the bias current can be checked on a tester. The EN input powers the IP down, so that a duty-cycled receiver draws only leakage while it sleeps.
+An envelope detector on the output and a two-finger replica of M1 can be switched to the test pin ATEST by the test code TEST[1:0], so that the gain and the bias current can be checked on a tester. The EN input powers the IP down, so that a duty-cycled receiver draws only leakage while it sleeps. The LOW_GAIN input steps the gain down by about 12 dB for strong Wi-Fi and Bluetooth signals in the same band, without moving the input match or the supply current.
 
 Block diagram
 =============
@@ -20,7 +20,7 @@ Block diagram
              bias_ref --PB--> bias_mirror ---+   |   |           ^ VBD         |
                 ^ ON, ON_B      ^ ON, ON_B       |   +--> test_bus <-----------+--ATEST
     VDD --> rail_filter --VDDF-------------------+           ^
-                                                      test_decoder <--TEST1, TEST0, EN
+                 LOW, LOW_B to lna_core <------------ test_decoder <--TEST1, TEST0, EN, LOW_GAIN
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -29,13 +29,13 @@ Block diagram
      - Contents
      - View
    * - lna_core
-     - M1 (20 fingers of 4.5 um by 0.3 um), cascode M2, Rload (res_high_po, about 243 ohm), Cdc (one MIM unit), Rgb, replica M1R and M2R of two fingers, VB2 decoupling
+     - M1 (20 fingers of 4.5 um by 0.3 um), cascode M2 in a fixed group of 5 fingers, a switched output group of 15 and a steering group M2S of 15 that dumps into VDDF, the two gate-line switches with a MIM capacitor on each line, Rload (res_high_po, about 243 ohm), Cdc (one MIM unit), Rgb, replica M1R and M2R of two fingers, VB2 decoupling
      - drawn
    * - bias_ref
      - beta multiplier with a res_high_po resistor, start-up leg, PB decoupled to VDD, power-down switches
      - schematic
    * - bias_mirror
-     - PMOS outputs from PB, cascoded diode replica of one M1 finger, VB2 and detector bias, start-up bypass, power-down clamps, MIM decoupling
+     - PMOS outputs from PB, cascoded diode replica of one M1 finger, VB2 and detector bias, a start-up sense that compares VB2 with a tracking copy of the replica's cascode and drives the boost and bypass, power-down clamps, MIM decoupling
      - drawn
    * - rail_filter
      - res_generic_po series resistor and 70 cap_mim_m3_1 units
@@ -47,7 +47,7 @@ Block diagram
      - a low-threshold transmission gate from REP and an NMOS switch from DET to ATEST, and an ATEST clamp to VSS
      - schematic
    * - test_decoder
-     - static decode of EN and TEST[1:0], synthesised from SystemVerilog and routed on sky130_fd_sc_hd
+     - static decode of EN, LOW_GAIN and TEST[1:0], synthesised from SystemVerilog and routed on sky130_fd_sc_hd
      - routed netlist
 
 Pins
@@ -84,6 +84,10 @@ Pins
      - input
      - 1.8 V logic
      - 1 amplifier on, 0 power-down, 0 during SoC reset
+   * - LOW_GAIN
+     - input
+     - 1.8 V logic
+     - 0 normal gain, 1 low gain, 0 during SoC reset
    * - ATEST
      - analog
      - test
@@ -117,12 +121,43 @@ Pins
      - amplifier on, bus off (reserved)
      - held at VSS
 
+Gain step
+=========
+
+With LOW_GAIN high (and EN high) the decoder drives LOW high. The cascode's switched output group then turns off and its copy, the steering group M2S, turns on, so that only the fixed group's quarter of M1's signal current reaches Rload and the rest returns into VDDF. M1, its gate network and DRAIN1 see twenty conducting cascode fingers in either gain, so the input match does not move, and the supply current and VDDF do not change, so the shared rail sees no load step. OUT's DC level rises by the Rload drop that the step removes. Each switched gate line is driven between VB2 and VSS by an inverter supplied from VB2 and has its own MIM capacitor to VSS, which holds the gates at RF ground. At each edge the line being connected draws its charge from VB2, which droops for about 0.2 us. The start-up sense in bias_mirror does not fire on that droop.
+
+The low gain's NF is higher than the normal gain's, because Rload's noise is not stepped down with the signal, and its input P1dB is set by M1's own peak current rather than by the output swing. The step over the band, the low-gain S11, NF and P1dB, the settling after an edge, the supply current in low gain against normal gain, VB2's droop at each edge and the stability factor in low gain are listed under Key parameters. The low-gain NF at ss_hot and P1dB at tt miss their targets (9 dB and -16 dBm) by 0.75 dB and 0.13 dB, as the section Sign-off states.
+
+.. list-table:: Gain modes
+   :header-rows: 1
+
+   * - EN
+     - LOW_GAIN
+     - Mode
+     - Cascode fingers to OUT
+     - Cascode fingers to VDDF
+   * - 0
+     - any
+     - power-down
+     - none
+     - none
+   * - 1
+     - 0
+     - normal gain
+     - 20
+     - none
+   * - 1
+     - 1
+     - low gain
+     - 5
+     - 15
+
 Power-down and wake-up
 ======================
 
 With EN low the decoder drives ON low and ON_B high. bias_ref then holds PB at VDD and its NMOS gate line at VSS, cuts the pull-up chain of its start-up leg and clamps the leg's kick device off. bias_mirror clamps VBG, VB2, VBD and its start-up nodes to VSS, so M1, M2, the replica and the detector carry no current, and OUT and VDDF rest at VDD. The rail filter's capacitors stay charged, so a wake-up draws no in-rush into them. The test bus is off and ATEST is held at VSS.
 
-When EN rises the clamps release and the start-up leg restarts the reference. While VB2 is still low, the mirror's start-up stage bypasses the replica's cascode and charges VB2 from VDD, so the replica cannot pull M1's gate above its settled level. The wake-up time is counted from EN's edge until M1's current stays within 5 % of the settled current of a normal power-up, and the bias keeps no memory of an earlier state. The supply may ramp with EN already low, and EN may be cycled at any rate that leaves each state for its settling time. The power-down current, the wake-up time, the peak of M1's current on the way and the in-rush at wake-up are listed under Key parameters.
+When EN rises the clamps release and the start-up leg restarts the reference. While the replica's cascode MCR is starved, the mirror's start-up stage bypasses it and charges VB2 from VDD, so the replica cannot pull M1's gate above its settled level. The stage compares VB2 with a tracking reference, a diode-connected copy of MCR over a resistor that stands for the replica's saturation voltage, so it also fires after a supply dip with EN high that leaves VB2 partly charged, and rests below MCR's drain in normal operation. The wake-up time to a ready amplifier is counted from EN's edge until M1's current is within 5 % and the gain at 2.44 GHz within 0.2 dB of their settled values, whichever is later. Both times are listed under Key parameters, and the gain is the later one at every corner. The bias keeps no memory of an earlier state. The supply may ramp with EN already low, and EN may be cycled at any rate that leaves each state for its settling time. The power-down current, the wake-up time, the peak of M1's current on the way and the in-rush at wake-up are listed under Key parameters.
 
 Test bus use
 ============
@@ -168,10 +203,10 @@ The application circuit of the testbench harness contains the following.
 - A 50 ohm source and the gate inductor Lg, with its Q = 8 loss as a series resistor
 - The mixer pair's gates on OUT, two nfet_01v8 of 20 um by 0.15 um AC-coupled through 2 pF and biased at 0.6 V
 - A supply source impedance of 1 ohm and 1 nH
-- TEST1, TEST0 and EN driven at CMOS levels through 1 kohm, as from an SoC register clocked at 32 MHz
+- TEST1, TEST0, EN and LOW_GAIN driven at CMOS levels through 1 kohm, as from an SoC register clocked at 32 MHz
 - ATEST on a 10 Mohm voltmeter with the bus off, held at 0.9 V by a source in replica mode, and in the whole-circuit bench a tester's line of 2 pF that holds ATEST at 0 V while VDD comes up
 
-The gate inductor is sized for the extracted core's input capacitance of about 236 fF. M1's distributed gate resistance (4.8 ohm, computed from the drawn gate and its feed) is part of the harness because the PDK's device cards leave it out and the capacitance-only extraction does not see it.
+The gate inductor is sized for the extracted core's input capacitance of about 236 fF. M1's distributed gate resistance, computed from the drawn gate and its feed at each corner's poly sheet and contact resistances (the note on M1's gate resistance), is part of the harness because the PDK's device cards leave it out and the capacitance-only extraction does not see it.
 
 The corners are those of the specification's limits.
 

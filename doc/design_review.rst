@@ -347,7 +347,7 @@ The design with power-down was read again at its supply dips, EN glitches and wa
    * - R39
      - OUT's strap ran 0.5 um from DRAIN1's along the cascode row, coupling 19.2 fF across the cascode.
      - moderate
-     - OUT's and DRAIN1's straps are apart, on different layers.
+     - OUT's strap no longer runs beside DRAIN1's. Most of the coupling is between the fingers' own source and drain strips, which any finger row has, so the extracted figure fell only to 18.3 fF (the note on lna_core's cascode row).
      - The gain and stability rows on the extracted core.
    * - R40
      - The harness held M1's gate resistance at its typical figure at every corner.
