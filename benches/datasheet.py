@@ -38,7 +38,7 @@ PARAMETERS = [
     ("wake", "Wake-up time to a ready amplifier", "from EN's rising edge to current within 5% and gain within 0.2 dB", EXTRACTED),
     ("wake_current", "Wake-up time of M1's current", "from EN's rising edge to within 5%, worst of four", EXTRACTED),
     ("wake_peak", "Wake-up peak of M1's current", "against settled, worst of four", EXTRACTED),
-    ("modes_gain", "Whole-circuit gain after wake-up", "1 us after EN rises, 2.44 GHz tone", EXTRACTED),
+    ("modes_gain", "Whole-circuit gain after wake-up", "1.5 us after EN rises, 2.44 GHz tone", EXTRACTED),
     ("stability", "Stability factor mu", "least over 10 MHz to 20 GHz", EXTRACTED),
     ("low_gain_step_least", "Gain step, normal to low gain", "least over 2.4 to 2.4835 GHz", EXTRACTED),
     ("low_gain_step_most", "Gain step, normal to low gain", "greatest over 2.4 to 2.4835 GHz", EXTRACTED),
@@ -196,10 +196,12 @@ def model_parameters(folder):
 
 
 def printed_value(log, name):
-    """The one value that a bench's run log prints as 'name = number'."""
+    """The one value that a bench's run log, or its post script's log beside it, prints as 'name = number'."""
     if not log.exists():
         raise RunError(f"{log} is missing")
-    found = [line.split("=", 1)[1].strip() for line in log.read_text().splitlines()
+    post = log.with_name("post.log")
+    text = log.read_text() + ("\n" + post.read_text() if post.exists() else "")
+    found = [line.split("=", 1)[1].strip() for line in text.splitlines()
              if line.split("=", 1)[0].strip() == name and "=" in line]
     if len(found) != 1:
         raise RunError(f"{log} prints {name} {len(found)} times, not once")
