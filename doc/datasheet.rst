@@ -282,14 +282,16 @@ lna_core, bias_mirror and rail_filter are drawn by layout/draw.py from Magic's d
      - Size
      - Contents
    * - lna_core
-     - 93.80 um by 64.96 um
-     - M1's 20 fingers and M1R's 2 in one 24-finger row with a dummy at each end and M1R at the centre, every gate contacted at both ends through bars of 58 contacts, M2 and M2R above in the same order, Rload, Rgb, one Cdc unit over a tapped li shield, three VB2 MIM units, a VSS bus beside the rows, every port a pin at the cell's edge
+     - 111.40 um by 67.46 um
+     - M1's 20 fingers and M1R's 2 in one 24-finger row with a dummy at each end and M1R at the centre, every gate contacted at both ends through bars of 58 contacts; above it M2R at the centre of the cascode row, flanked by devices of 17 and 18 fingers that hold the fixed, switched output and steering groups, every cascode gate contacted at both ends; the two gate-line switches and their MIM capacitors, Rload, Rgb, one Cdc unit over a tapped li shield, three VB2 MIM units, a VSS bus beside the rows, every port a pin at the cell's edge
    * - bias_mirror
      - 97.12 um by 54.21 um
-     - the PMOS fingers in one common-centroid row (replica, cascode diode, detector), MDR beside MCR with the start-up bypass and boost, the sense stage and the power-down clamps, seven MIM units, every port a pin at the cell's edge
+     - the PMOS fingers in one common-centroid row (replica, cascode diode, detector), MDR, MCR, MDC and the sense's two MCR copies each the centre finger of a row of nine with four shared-diffusion dummies a side, the start-up bypass and boost, the power-down clamps, seven MIM units, every port a pin at the cell's edge
    * - rail_filter
      - 235.11 um by 347.19 um
      - res_generic_po resistor and 70 MIM units of 30 um at a 33 um pitch
+
+The kit's transistor cards carry BSIM4's stress (length of diffusion) model, which no extracted netlist switches on, because the extraction writes no sa or sb. Every device that a current ratio depends on therefore has the surroundings of its partner: the replica diode MDR and the cascodes MCR and MDC are fingers inside rows with dummies, like M1's and M2's rows. layout/draw.py writes the drawn sa and sb of M1's 20 fingers, M1R's 2 and the mirror's replica, cascode and sense devices into build/layout/stress.spice, and the stress bench sets them beside the same devices with no stress. M1's current moves by the figure listed under Key parameters (row stress). A lone MDR finger, with 0.29 um of diffusion each side, gives +44 % to +59 % on the same bench (note on the stress of the mirror's replica devices).
 
 .. figure:: layout_lna_core.png
 
@@ -306,17 +308,20 @@ lna_core, bias_mirror and rail_filter are drawn by layout/draw.py from Magic's d
 Sign-off
 ========
 
-The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows (start-up on the fast ramp and its peak, power-down current, wake-up and its peak, the modes bench, the noise pad, the stability bias, the whole-circuit checks, the two loops and the fitted model's own figures). lna_core.toml, bias_mirror.toml and rail_filter.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone.
+The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows (start-up on the fast ramp and its peak over ramps, restart and supply dips, SENSE at rest and through LOW_GAIN edges, power-down current against the limit and the design's budget, wake-up to a ready amplifier and of M1's current, and its peak, the modes bench, the gain step and the low-gain rows, the stress of the drawn ratio devices, the noise pad, the stability bias, the whole-circuit checks, the two loops and the fitted model's own figures). signoff/startup_sf.toml runs the startup bench at sf, 85 C and 1.62 V with high resistors and capacitors, where a supply dip overshot with the earlier start-up sense and no CI corner showed it. lna_core.toml, bias_mirror.toml and rail_filter.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone.
 
-.. list-table:: Sign-off on a clean clone of commit ae7ac8b
+.. list-table:: Sign-off on a clean clone of commit 96df0f9
    :header-rows: 1
 
    * - Configuration
      - ``signoff run``
      - Planted fault caught
    * - signoff/lna.toml
-     - PASS, 33 of 33 spec items
-     - open start-up leg (startup_zero), start-up pull-up gates left on VSS (powerdown_current), beta multiplier resistor ten times too long (model_gain_least), reserved code decoded as the detector (logic)
+     - OPEN, 44 of 46 spec items, the two open items on the pending list
+     - open start-up leg (startup_zero), start-up pull-up gates left on VSS (powerdown_budget, at every corner), steering switches wired to the wrong phase in the core's layout script (low_gain_step_least, at every corner), beta multiplier resistor ten times too long (model_gain_least), reserved code decoded as the detector (logic)
+   * - signoff/startup_sf.toml
+     - PASS, 4 of 4 spec items
+     -
    * - signoff/lna_core.toml
      - PASS
      - open via in one replica cascode finger (lvs)
@@ -327,32 +332,6 @@ The IP is signed off by ``signoff run`` on each configuration in signoff/, which
      - PASS
      -
 
-No row is pending. With the pull-up fault applied to a copy, the powerdown bench on the schematic read 0.38 to 1.19 uA over the four corners, over the 1 uA limit at ff_cold alone, which is where the fault is caught.
+Two rows of the project's own miss their targets after three recorded attempts, and stay on the pending list with their best figures: the low-gain NF at ss_hot (9.75 dB against 9 dB) and the low-gain input P1dB at tt (-16.12 dBm against -16 dBm). The note on the gain step in lna_core gives the attempts. The pending list also names the parts not built yet: bias_ref, the detector and the test bus drawn, the macro and its LEF, the detector read through a production tester line, the stacked rail filter and the model's wider range.
 
-Each bench is to stay under 60 s of CPU on one thread at one corner. The times below were measured with ``signoff sim signoff/lna.toml BENCH --corner tt --samples 0`` on commit 54f358b (modes on ae7ac8b, whose deck was shortened to fit), eight benches at a time on an 8-core machine, as user and system time of the command and its simulator.
-
-.. list-table:: CPU time of each bench at tt
-   :header-rows: 1
-
-   * - Bench
-     - CPU (s)
-   * - ac, noise, supply, testbus, power, stability, loops
-     - 8 to 10 each
-   * - startup
-     - 14
-   * - powerdown
-     - 15
-   * - compression
-     - 31
-   * - detector
-     - 32
-   * - model
-     - 42
-   * - modes
-     - 52
-   * - system
-     - 125
-   * - logic, flow
-     - under 2 each
-
-The whole-circuit bench (system) is over its budget, for the reason that the note on its CPU time gives. CI as a whole took 6 min on 8 cores.
+Each bench is to stay under 60 s of CPU on one thread at one corner. The note on the benches' CPU times gives each bench's figure and the run that measured it. The whole-circuit bench (system) is over its budget, for the reason that the note on its CPU time gives. CI as a whole took 14 min 44 s on 8 cores.

@@ -12,8 +12,9 @@ The layout is described in lna_core_cascode_row.rst.
 Figures
 -------
 
-Every figure below is from `signoff run signoff/lna.toml` on the branch core after main
-was merged (the decoder driving LOW and LOW_B), with lna_core extracted.
+Every figure below is from `signoff run signoff/lna.toml` on commit 0c61821, with the
+decoder driving LOW and LOW_B and lna_core extracted. The CI run of commit 96df0f9 gave the
+same figures.
 
 .. list-table::
    :header-rows: 1

@@ -7,4 +7,4 @@ The bench runs about 3 us at a fixed step of 30 ps, which a 2.44 GHz tone needs 
 
 The routed decoder then added 64 transistors and about 150 small capacitors of its extracted kit cells against the 16 transistors of the earlier transistor-level decoder. The cost lies in the devices that ngspice evaluates at each time point, not in the step: runs of the first 0.4 us of the deck at tt took the same 13,345 time points and within 2 % of the same iterations with the decoder's outputs tied off (6.1 s), without its port buffers (9.7 s) and as built (12.8 s). The port buffers stay, because they are the flow's own interface to the gate loads of the bus and the bias switches.
 
-Power-down and wake-up with a tone run in a deck of their own (modes), so that the system bench does not grow. The CPU time of every bench at tt is listed in the datasheet's section Sign-off. CI runs the corners in parallel, so the system bench adds about two minutes of wall time.
+Power-down and wake-up with a tone run in a deck of their own (modes), so that the system bench does not grow. The CPU time of every bench at tt is listed in the note on the benches' CPU times. CI runs the corners in parallel, so the system bench adds about two minutes of wall time.
