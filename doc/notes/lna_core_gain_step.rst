@@ -14,7 +14,7 @@ Figures
 
 Every figure below is from `signoff run signoff/lna.toml` on commit 0c61821, with the
 decoder driving LOW and LOW_B and lna_core extracted. The CI run of commit 96df0f9 gave the
-same figures.
+same step, NF, P1dB and settling to the digits shown, and droops within 1.5 mV of these.
 
 .. list-table::
    :header-rows: 1
