@@ -24,7 +24,7 @@ Findings on the architecture
      - With OUT at 1 V at tt and a constant-gm current of up to 1.7 times typical, OUT falls near 0.66 V at ss_hot and a -28 dBm swing drives M2 into triode.
      - serious
      - Rload is 200 to 330 ohm, the IR drop of the load and the filter is 0.45 V or less at tt, and OUT sits near 1.35 V. Headroom is budgeted at ss_hot and at the hot, low-resistor, 1.62 V crossing.
-     - The p1db row at ss_hot. The crossings record (``make crossings``) holds the hot, low-resistor, 1.62 V crossing at a P1dB of -19.06 dBm on the extracted core.
+     - The p1db row at ss_hot, and the hot, low-resistor, 1.62 V crossing (ff_hot_low_vdd) of the crossings record on the page Crossings.
    * - R3
      - A start-up figure timed into 5 % of its own final value passed a reference that never starts and a start-up leg that never turns off.
      - serious
