@@ -54,9 +54,11 @@ XRC CASCODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=38
 * gate-source voltage that the copy saves at its lower current, so TRACK sits where MCR
 * would starve MDR (0.97 V at ss_cold against 1.14 V settled). RT's drop is the reference
 * current times a res_high_po, which follows the overdrive of the constant-gm bias. SENSE
-* then drives MBOOST, which charges VB2 from VDD, and MBYPASS, which shorts MCR so that
-* MDR stays a diode and REPLICA_GATE can't run toward VDD. In operation SENSE rests at
-* SENSE_SOURCE, below REPLICA_DRAIN, so both stay off.
+* drives MBYPASS, which shorts MCR so that MDR stays a diode and REPLICA_GATE can't run
+* toward VDD, and through an inverter (SENSE_B) the PMOS MBOOST, which charges VB2 from VDD
+* right up to TRACK. In operation SENSE rests at SENSE_SOURCE, below REPLICA_DRAIN, so
+* MBYPASS is off and SENSE_B sits at VDD. In power-down the SENSE clamp holds SENSE_B at
+* VDD, so MBOOST needs no clamp of its own.
 * equal 1/1 pull-ups, about 1.5 uA each, so that the comparison trips at VB2 = TRACK
 XMPS SENSE PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPT TRACK PB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -83,8 +85,12 @@ XMSENSE_DUMMY8 SENSE_SOURCE VB2 SENSE_SOURCE VSS sky130_fd_pr__nfet_01v8 W=4.5 L
 XRT_1 SENSE_SOURCE RT_1 VSS sky130_fd_pr__res_high_po w=0.35 l=35
 XRT_2 RT_1 RT_2 VSS sky130_fd_pr__res_high_po w=0.35 l=35
 XRT_3 RT_2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=35
-* a wide follower charges VB2 to about 0.85 V within 0.2 us of a ramp at ss_cold
-XMBOOST VDD SENSE VB2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 80 uA at ss_cold with VB2 near TRACK charges VB2's 8 pF to the hand-off within about 0.1 us
+XMBOOST VB2 SENSE_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a strong PMOS over a long NMOS puts the inverter's threshold at 0.74 to 1.06 V, well above
+* SENSE's resting level and its peak at a LOW_GAIN edge
+XMINVP SENSE_B SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINVN SENSE_B SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * half an MCR finger carries the replica current with SENSE at VDD
 XMBYPASS REPLICA_GATE SENSE REPLICA_DRAIN VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 

@@ -29,6 +29,9 @@ REPLICA_TRACK = (14.4, 15.2)
 NTAP = (7.3, 7.71)
 
 # met2 lines of the start-up and clamp group, left of the row
+# MBOOST and the SENSE inverter sit between the clamps and the row
+BOOST_X = 18.4
+INVERTER_X = 15.2
 VB2_LINE = (8.6, 9.1)
 SENSE_LINE = (10.35, 10.75)
 
@@ -180,39 +183,67 @@ def mirror_row(drawing, anchors):
 
 
 def replica(drawing, anchors):
-    """MBOOST left of the row, with its links to VB2, VDD, SENSE and PB, and a p-tap beside the clamps."""
-    boost = drawing.place("boost", 18.3, 13.3)
-    boost_source, boost_drain, boost_gate = mos_terminals(drawing, boost)
+    """MBOOST and the SENSE inverter left of the row, with their links to VB2, VDD and SENSE, and a p-tap beside the clamps."""
+    boost = drawing.place("boost", BOOST_X, 16.6)
+    boost_drain, boost_source, boost_gate = mos_terminals(drawing, boost)
 
     # replica track from the clamp, through the row, to the nmos block
     drawing.rect("met2", REPLICA_RISER[0], REPLICA_TRACK[0], REPLICA_RISER[1], ISLAND_TOP)
 
-    # p-tap between the clamps and MBOOST, down to the VSS line
+    # p-tap between the clamps and the inverter, down to the VSS line
     tap_left, tap_bottom = 12.6, 7.0
     drawing.ptap(tap_left, tap_bottom, tap_left + 1.7, tap_bottom + 0.41)
     drawing.cuts("met1", "met2", tap_left, tap_bottom, tap_left + 0.4, tap_bottom + 0.41)
     drawing.rect("met2", tap_left, VSS_LINE[0], tap_left + 0.4, tap_bottom + 0.41)
 
-    # VB2 line from the riser at the left edge to MBOOST's source
-    via(drawing, "met1", "met2", boost_source.center().x, *VB2_LINE)
-    drawing.rect("met2", VB2_RISER[0], VB2_LINE[0], boost_source.center().x + 0.165, VB2_LINE[1])
+    # n-well of MBOOST and the inverter's PMOS, merged with the row's
+    drawing.rect("nwell", 14.3, 14.0, anchors["ntap_left"], 19.1)
 
-    # MBOOST drain to VDD on met2, so that PB can pass on met1
-    link = (7.6, 7.93)
+    # VB2 line from the riser at the left edge to MBOOST's drain
     x = boost_drain.center().x
-    drawing.rect("met1", boost_drain.left, link[0], boost_drain.right, boost_drain.bottom)
-    drawing.cuts("met1", "met2", x - 0.165, link[0], x + 0.165, link[1])
+    drawing.rect("met1", boost_drain.left, VB2_LINE[0], boost_drain.right, boost_drain.bottom)
+    via(drawing, "met1", "met2", x, *VB2_LINE)
+    drawing.rect("met2", VB2_RISER[0], VB2_LINE[0], x + 0.165, VB2_LINE[1])
+
+    # MBOOST source to VDD on met2, so that PB can pass on met1
+    link = (7.6, 7.93)
+    column = (boost_source.right - 0.04, boost_source.right + 0.29)
+    drawing.rect("met1", boost_source.left, boost_source.bottom, column[1], boost_source.top)
+    drawing.rect("met1", column[0], link[0], column[1], 19.5)
+    drawing.cuts("met1", "met2", column[0], link[0], column[1], link[1])
     ntap_x = anchors["ntap_left"] + 0.06
     drawing.cuts("met1", "met2", ntap_x, NTAP[0], ntap_x + 0.33, NTAP[1])
-    drawing.rect("met2", x - 0.165, link[0], ntap_x + 0.33, link[1])
+    drawing.rect("met2", column[0], link[0], ntap_x + 0.33, link[1])
 
-    # SENSE: MBOOST's gate over to the pull-up's drain, and the line from the clamps
-    gate_x = boost_gate.center().x
-    drain = anchors["sense_drain"]
-    drawing.cuts("met1", "met2", gate_x - 0.165, boost_gate.bottom, gate_x + 0.165, boost_gate.bottom + 0.33)
-    drawing.cuts("met1", "met2", drain.center().x - 0.165, drain.top - 0.42, drain.center().x + 0.165, drain.top - 0.09)
-    drawing.rect("met2", gate_x - 0.165, drain.top - 0.42, drain.center().x + 0.165, boost_gate.bottom + 0.33)
-    drawing.label("met2", "SENSE", gate_x + 1.0, sum(SENSE_LINE) / 2)
+    # SENSE inverter: the NMOS below the replica track, the PMOS above it flipped, gates on one column
+    pulldown = drawing.place("inverter_pulldown", INVERTER_X, 12.8)
+    pullup = drawing.place("inverter_pullup", INVERTER_X, 16.6, mirror=True)
+    down_source, down_drain, down_gate = small_terminals(drawing, pulldown)
+    up_source, up_drain, up_gate = small_terminals(drawing, pullup)
+
+    # SENSE from the line up to both gates
+    gate = (INVERTER_X - 0.165, INVERTER_X + 0.165)
+    drawing.rect("met1", gate[0], SENSE_LINE[0], gate[1], up_gate.top)
+    drawing.cuts("met1", "met2", gate[0], SENSE_LINE[0], gate[1], SENSE_LINE[1])
+
+    # pull-down source to the p-tap
+    drawing.rect("met1", down_source.left, tap_bottom, down_source.left + 0.3, down_source.top)
+    drawing.rect("met1", tap_left + 1.7, tap_bottom, down_source.left + 0.3, tap_bottom + 0.41)
+
+    # SENSE_B from both drains to MBOOST's gate
+    column = (down_drain.left + 0.12, down_drain.left + 0.42)
+    drawing.rect("met1", down_drain.left, down_drain.bottom, column[1], down_drain.top)
+    drawing.rect("met1", up_drain.left, up_drain.bottom, column[1], up_drain.top)
+    drawing.rect("met1", column[0], down_drain.bottom, column[1], 18.9)
+    drawing.rect("met1", column[0], 18.6, boost_gate.right, 18.9)
+    drawing.label("met1", "SENSE_B", (column[1] + boost_gate.left) / 2, 18.75)
+
+    # pull-up source to MBOOST's source column
+    drawing.rect("met1", up_source.left, up_source.bottom, up_source.right, 19.5)
+    drawing.rect("met1", up_source.left, 19.2, boost_source.right + 0.29, 19.5)
+
+    # SENSE label on the line
+    drawing.label("met2", "SENSE", 16.9, sum(SENSE_LINE) / 2)
 
     # PB down to its pin, left of the row
     left, bar_bottom, bar_top = anchors["pb_bar"]

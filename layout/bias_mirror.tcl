@@ -6,7 +6,9 @@ device replica_row sky130_fd_pr__nfet_01v8 w 4.5 l 0.3 nf 9 guard 0 botc 0
 device cascode_row sky130_fd_pr__nfet_01v8 w 4.5 l 0.15 nf 9 guard 0 botc 0
 device diode_row sky130_fd_pr__nfet_01v8 w 2.25 l 0.15 nf 9 guard 0 botc 0
 device cascode_diode sky130_fd_pr__nfet_01v8 w 2.25 l 0.15 nf 1 guard 0 botc 0
-device boost sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 1 guard 0 botc 0
+device boost sky130_fd_pr__pfet_01v8 w 4 l 0.5 nf 1 guard 0 botc 0
+device inverter_pullup sky130_fd_pr__pfet_01v8 w 1 l 0.15 nf 1 guard 0 botc 0
+device inverter_pulldown sky130_fd_pr__nfet_01v8 w 0.42 l 1 nf 1 guard 0 botc 0
 device detector_diode sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0 botc 0
 device clamp sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 botc 0
 device cascode_resistor sky130_fd_pr__res_high_po_0p69 l 38 guard 0
