@@ -63,4 +63,31 @@ ff_cold 0.07    0.24    0.32         1.020      0.298           0.35    0.0018  
 Hand-off and wake-up
 --------------------
 
-The boost now hands off later. On a 0.2 us ramp at ss_cold SENSE falls through 0.6 V at 0.81 us with VB2 at 1.03 V, against 0.41 us and 0.86 V with main's sense. VB2 itself does not settle sooner (within 50 mV of its final value at 1.15 us against 1.12 us, within 10 mV at 1.80 us against 1.76 us), because MBOOST is a follower from VDD and can lift VB2 only to about 0.85 V at ss_cold. The last part still charges through RFC from the cascode diode, so the gain-ready wake-up is not shortened, and the current's wake-up at ss_cold is 0.65 us against 0.60 us with main's sense, since M1's current waits for MBYPASS to release. A boost that reaches the trip point would need a pull-up that is not a follower, for example a PMOS driven from an inverted SENSE.
+The boost now hands off later. On a 0.2 us ramp at ss_cold SENSE falls through 0.6 V at 0.81 us with VB2 at 1.03 V, against 0.41 us and 0.86 V with main's sense. VB2 itself does not settle sooner (within 50 mV of its final value at 1.15 us against 1.12 us, within 10 mV at 1.80 us against 1.76 us), because MBOOST is a follower from VDD and can lift VB2 only to about 0.85 V at ss_cold. The last part still charges through RFC from the cascode diode, so the gain-ready wake-up is not shortened, and the current's wake-up at ss_cold is 0.65 us against 0.60 us with main's sense, since M1's current waits for MBYPASS to release. A boost that reaches the trip point needs a pull-up that is not a follower, which the next section describes.
+
+PMOS boost to the hand-off
+--------------------------
+
+MBOOST is now a 4/0.5 um PMOS from VDD onto VB2, and its gate is SENSE_B, the output of a small inverter on SENSE (MINVP, 1/0.15 um, over MINVN, 0.42/1 um). MBYPASS stays on SENSE. While SENSE is high MBOOST is fully on and charges VB2 up to TRACK, where SENSE falls and SENSE_B turns MBOOST off, so only the last 0.17 V (at ss_cold) is left to RFC. In a one-device DC check MBOOST carries 83 uA at ss_cold and 300 uA at ff_cold with 0.95 V on its drain, against VB2's 8 pF (the core's Cb2 units, CVB2 and the gain-step line). The strong PMOS over a long NMOS puts the inverter's threshold between 0.74 V (ss_cold) and 1.06 V (ff_cold), well above SENSE's resting level and its peak at a LOW_GAIN edge. In power-down the SENSE clamp holds SENSE at VSS, so SENSE_B sits at VDD and MBOOST needs no clamp of its own. SENSE_B is labelled in the layout's top cell.
+
+The table compares main's mirror with the PMOS boost, both drawn and extracted, at the CI corners. Each cell gives main's figure, then the boost's. The boost's figures come from ``signoff sim signoff/lna.toml BENCH --corner C`` (BENCH wake, startup, powerdown and gain_settling) on commit 8c68c36, where ``signoff run signoff/bias_mirror.toml`` ends SIGNOFF PASS. Main's wake times are from the CI run of 96df0f9, and main's other figures from the same benches with main's mirror drawn from its own layout script and extracted.
+
+=============== =============== =============== =============== ===============
+figure          tt              ss_hot          ss_cold         ff_cold
+=============== =============== =============== =============== ===============
+ready_us        0.55 / 0.50     0.90 / 0.65     1.15 / 0.65     0.40 / 0.40
+ramp_us         0.25 / 0.21     0.43 / 0.39     0.87 / 0.48     0.13 / 0.08
+fast_ramp_us    0.43 / 0.44     0.59 / 0.57     1.006 / 0.612   0.33 / 0.33
+zero_us         0.34 / 0.33     0.49 / 0.43     0.61 / 0.41     0.25 / 0.25
+peak_ratio      1.015 / 1.012   1.019 / 1.021   1.015 / 1.012   1.018 / 1.018
+wake_us         0.46 / 0.47     0.63 / 0.60     1.04 / 0.65     0.36 / 0.37
+wake_peak_ratio 1.011 / 1.000   1.014 / 1.002   1.012 / 1.000   1.009 / 1.000
+sense_settled_v 0.316 / 0.316   0.325 / 0.325   0.257 / 0.257   0.298 / 0.298
+sense_peak_v    0.323 / 0.323   0.329 / 0.329   0.264 / 0.264   0.310 / 0.310
+settle_us       0.1 / 0.1       0.1 / 0.1       0.4 / 0.4       0.2 / 0.2
+pd_current_ua   0.0035 / 0.0035 0.0046 / 0.0046 0.0031 / 0.0031 0.0030 / 0.0030
+=============== =============== =============== =============== ===============
+
+At sf_hot, from ``signoff sim signoff/startup_sf.toml startup --corner sf_hot``, main's mirror reads ramp_us 0.37, fast_ramp_us 0.53, zero_us 0.43, peak_ratio 1.022 and sense_settled_v 0.316, and the boost reads 0.38, 0.57, 0.44, 1.018 and 0.316.
+
+The gain-ready wake-up at ss_cold falls from 1.15 us to 0.65 us, within its 1.2 us budget with margin, and it is now set by M1's current (within 5% at 0.65 us), whose gate still charges through Rgb into Cdc. The 0.2 us ramp at ss_cold shortens from 1.006 us to 0.612 us. SENSE's settled level and its peak at the LOW_GAIN edges do not move, because the inverter only adds load to SENSE. M1's peak stays within 1.022 of its settled current in every ramp, restart, dip and wake-up, so the charge that MBOOST delivers after the hand-off does not disturb M1's bias.
