@@ -157,7 +157,7 @@ Power-down and wake-up
 
 With EN low the decoder drives ON low and ON_B high. bias_ref then holds PB at VDD and its NMOS gate line at VSS, cuts the pull-up chain of its start-up leg and clamps the leg's kick device off. bias_mirror clamps VBG, VB2, VBD and its start-up nodes to VSS, so M1, M2, the replica and the detector carry no current, and OUT and VDDF rest at VDD. The rail filter's capacitors stay charged, so a wake-up draws no in-rush into them. The test bus is off and ATEST is held at VSS.
 
-When EN rises the clamps release and the start-up leg restarts the reference. While the replica's cascode MCR is starved, the mirror's start-up stage bypasses it and charges VB2 from VDD, so the replica cannot pull M1's gate above its settled level. The stage compares VB2 with a tracking reference, a diode-connected copy of MCR over a resistor that stands for the replica's saturation voltage, so it also fires after a supply dip with EN high that leaves VB2 partly charged, and rests below MCR's drain in normal operation. The wake-up time to a ready amplifier is counted from EN's edge until M1's current is within 5 % and the gain at 2.44 GHz within 0.2 dB of their settled values, whichever is later. Both times are listed under Key parameters, and the gain is the later one at every corner. The bias keeps no memory of an earlier state. The supply may ramp with EN already low, and EN may be cycled at any rate that leaves each state for its settling time. The power-down current, the wake-up time, the peak of M1's current on the way and the in-rush at wake-up are listed under Key parameters.
+When EN rises the clamps release and the start-up leg restarts the reference. While the replica's cascode MCR is starved, the mirror's start-up stage bypasses it and a PMOS charges VB2 from VDD up to the hand-off, so the replica cannot pull M1's gate above its settled level. The stage compares VB2 with a tracking reference, a diode-connected copy of MCR over a resistor that stands for the replica's saturation voltage, so it also fires after a supply dip with EN high that leaves VB2 partly charged, and rests below MCR's drain in normal operation. The wake-up time to a ready amplifier is counted from EN's edge until M1's current is within 5 % and the gain at 2.44 GHz within 0.2 dB of their settled values, whichever is later. Both times are listed under Key parameters. The bias keeps no memory of an earlier state. The supply may ramp with EN already low, and EN may be cycled at any rate that leaves each state for its settling time. The power-down current, the wake-up time, the peak of M1's current on the way and the in-rush at wake-up are listed under Key parameters.
 
 Test bus use
 ============
