@@ -32,9 +32,9 @@ Rsource emf a 50
 Xlg a rfin gate_inductor
 Xmixer out mixer_load
 
-* 13.7 points a period, so the transient reads about 0.1 dB under the AC gain;
-* the default reltol keeps the step at that bound and the run inside its CPU budget
-* 101,400 time points at most
+* 13.7 points a period, so the transient reads about 0.1 dB under the AC gain
+* 101,400 time points at most, which took 340 s of CPU at tt, over the 60 s budget (note
+* on the whole-circuit bench's CPU time)
 .options reltol=1e-3
 .tran 30p 3.04u 0 30p
 

@@ -15,3 +15,5 @@ ss_hot   0.26    0.49    0.47         1.08
 ss_cold  0.39    0.30    0.54         1.04
 ff_cold  0.03    0.19    0.28         1.01
 ======== ======= ======= ============ ==========
+
+This threshold sense misses a supply dip with EN high that leaves VB2 partly charged. SENSE now compares VB2 with a tracking copy of MCR and drives a PMOS boost, as the note on the brown-out sense of the mirror describes.
