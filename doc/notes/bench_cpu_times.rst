@@ -52,4 +52,4 @@ Each bench must stay under 60 s of CPU at one corner on one thread. The times be
      - 340
      - 101,400
 
-Under this load the system bench is far over its budget (note on the whole-circuit bench's CPU time), and model, detector, gain_settling, wake, lowgain_compression and compression are over it by up to half. Alone, wake took 36 to 42 s and gain_settling about 50 s at the four corners in earlier runs of the same decks, inside the budget. The gain-step core adds 15 steering fingers, two switches and two line capacitors to every whole-circuit run, and the decoder two kit cells more, so every transient of the whole circuit costs more per time point than before. CI runs the corners and benches in parallel and took 14 min 44 s on 8 cores.
+Under this load the system bench is far over its budget (note on the whole-circuit bench's CPU time), and model, detector, gain_settling, wake, lowgain_compression and compression are over it by up to half. Their cost lies in the devices evaluated at each time point, which include the core's 35 cascode fingers, its two switches and line capacitors, and the routed decoder's extracted kit cells. CI runs the corners and benches in parallel, and its run time is given in the datasheet's section Sign-off.
