@@ -21,7 +21,7 @@ FAILING_SENSE_V = 9.0
 def settling(plot):
     """Figures of one edge: the window gains, the settling time into the band and VB2's droop."""
     gains = wake_post.readings(plot, ENDS)[0]
-    figures = {f"window_{round((end - EDGE) * 1e9):04d}ns_gain_db": gain for end, gain in zip(ENDS, gains)}
+    figures = {f"{wake_post.window_name(end, EDGE)}_gain_db": gain for end, gain in zip(ENDS, gains)}
     figures["settled_gain_db"] = gains[-1]
     figures["step_db"] = gains[0] - gains[-1]
     figures["settle_us"] = wake_post.ready_us(np.abs(gains[:-1] - gains[-1]) <= BAND_DB, ENDS)

@@ -37,8 +37,8 @@ def window_ends(edge=EN_RISE, spacing=SPACING, windows=WINDOWS):
     return edge + spacing * np.arange(windows)
 
 
-def window_name(end):
-    return f"window_{round((end - EN_RISE) * 1e9):04d}ns"
+def window_name(end, edge=EN_RISE):
+    return f"window_{round((end - edge) * 1e9):04d}ns"
 
 
 def tone_gain(plot, end=None):
