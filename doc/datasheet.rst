@@ -310,7 +310,7 @@ Sign-off
 
 The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows (start-up on the fast ramp and its peak over ramps, restart and supply dips, SENSE at rest and through LOW_GAIN edges, power-down current against the limit and the design's budget, wake-up to a ready amplifier and of M1's current, and its peak, the modes bench, the gain step and the low-gain rows, the stress of the drawn ratio devices, the noise pad, the stability bias, the whole-circuit checks, the two loops and the fitted model's own figures). signoff/startup_sf.toml runs the startup bench at sf, 85 C and 1.62 V with high resistors and capacitors, where a supply dip overshot with the earlier start-up sense and no CI corner showed it. lna_core.toml, bias_mirror.toml and rail_filter.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone.
 
-.. list-table:: Sign-off on a clean clone of commit 1afdcfc
+.. list-table:: Sign-off on a clean clone of commit 9b64c9e
    :header-rows: 1
 
    * - Configuration
@@ -334,4 +334,4 @@ The IP is signed off by ``signoff run`` on each configuration in signoff/, which
 
 Two rows of the project's own miss their targets after three recorded attempts, and stay on the pending list with their best figures: the low-gain NF at ss_hot (9.75 dB against 9 dB) and the low-gain input P1dB at tt (-16.12 dBm against -16 dBm). The note on the gain step in lna_core gives the attempts. The pending list also names the parts not built yet: bias_ref, the detector and the test bus drawn, the macro and its LEF, the detector read through a production tester line, the stacked rail filter and the model's wider range.
 
-Each bench is to stay under 60 s of CPU on one thread at one corner. The note on the benches' CPU times gives each bench's figure and the run that measured it. The whole-circuit bench (system) is over its budget, for the reason that the note on its CPU time gives. CI as a whole took 13 min 48 s on 8 cores.
+Each bench is to stay under 60 s of CPU on one thread at one corner. The note on the benches' CPU times gives each bench's figure and the run that measured it. The whole-circuit bench (system) is over its budget, for the reason that the note on its CPU time gives. CI as a whole took 18 min 12 s on 8 cores.
