@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 OSDI := build/model/lna.osdi
 
-.PHONY: all deps sim layout flow model test pytest signoff pending crossings mismatch settling model-records pictures curves datasheet clean
+.PHONY: all deps sim layout macro flow model test pytest signoff pending crossings mismatch settling model-records pictures curves datasheet clean
 
 all: test
 
@@ -43,6 +43,14 @@ flow: deps $(FLOW_NETLIST)
 $(FLOW_NETLIST): $(FLOW_SOURCES) | deps
 	flow/run.sh
 
+# the macro from every drawn cell and the routed decoder, with its LVS netlist and its LEF
+MACRO := build/gds/coexist_lna.gds
+
+macro: deps layout flow $(MACRO)
+
+$(MACRO): layout/coexist_lna.py layout/geometry.py $(GDS) $(FLOW_NETLIST) $(wildcard cells/*.spice) | deps
+	python3 layout/coexist_lna.py
+
 model: $(OSDI)
 
 $(OSDI): model/lna.va | deps
@@ -54,7 +62,7 @@ test: pytest signoff pending
 pytest: deps
 	python3 -m pytest -q
 
-signoff: deps layout flow model
+signoff: deps layout flow model macro
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

@@ -113,8 +113,12 @@ def unextracted(cdl_text, configuration):
     return [name for name in masters(cdl_text) if name not in extracted]
 
 
-def build(cdl_text, spef_text, source):
-    """The routed decoder with its wire capacitances, behind a wrapper in the decoder's port order."""
+def build(cdl_text, spef_text, source, wires_included=True):
+    """The routed decoder with its wire capacitances, behind a wrapper in the decoder's port order.
+
+    Without the wire capacitances the netlist is the one that LVS compares, since LVS refuses
+    ideal capacitors.
+    """
     ports, body = read_cdl(cdl_text)
     if sorted(ports) != sorted(PORTS):
         raise NetlistError(f"the routed decoder has ports {ports}, not {PORTS}")
@@ -133,14 +137,15 @@ def build(cdl_text, spef_text, source):
 
     lines = [
         f"* routed test decoder, written by {source}",
-        "* from the flow's write_cdl netlist, with each net's SPEF capacitance to VSS",
+        "* from the flow's write_cdl netlist, with each net's SPEF capacitance to VSS"
+        if wires_included else "* from the flow's write_cdl netlist, without wire capacitance, for LVS",
         "",
         f".subckt {ROUTED} {' '.join(ports)}",
     ]
     lines += [" ".join(words) for words in body]
     lines.append("")
-    for net in sorted(wires):
-        lines.append(f"Cwire_{net} {net} VSS {wires[net]:.4e}")
+    if wires_included:
+        lines += [f"Cwire_{net} {net} VSS {wires[net]:.4e}" for net in sorted(wires)]
     lines += [".ends", "", f".subckt {DESIGN} {' '.join(PORTS)}", f"Xrouted {' '.join(ports)} {ROUTED}", ".ends", ""]
     return "\n".join(lines)
 
@@ -151,18 +156,23 @@ def main(argv=None):
     parser.add_argument("--spef", required=True, type=Path)
     parser.add_argument("--listed", required=True, type=Path, help="configuration that must extract every kit cell")
     parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--lvs-out", type=Path, help="the same netlist without wire capacitance")
     arguments = parser.parse_args(argv)
     try:
         cdl = arguments.cdl.read_text()
-        text = build(cdl, arguments.spef.read_text(), "flow/run.sh")
+        spef = arguments.spef.read_text()
+        text = build(cdl, spef, "flow/run.sh")
+        lvs_text = build(cdl, spef, "flow/run.sh", wires_included=False)
         missing = unextracted(cdl, tomllib.loads(arguments.listed.read_text()))
     except (OSError, NetlistError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"decoder netlist: {error}")
     if missing:
         sys.exit(f"decoder netlist: list {', '.join(missing)} in {arguments.listed} with parasitics = \"c\"")
-    partial = arguments.out.with_suffix(".partial")
-    partial.write_text(text)
-    partial.replace(arguments.out)
+    outputs = [(arguments.out, text)] + ([(arguments.lvs_out, lvs_text)] if arguments.lvs_out else [])
+    for path, content in outputs:
+        partial = path.with_suffix(".partial")
+        partial.write_text(content)
+        partial.replace(path)
 
 
 if __name__ == "__main__":

@@ -27,4 +27,4 @@ CELL_SPICE=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spic
   || { cat "$work/cdl.log"; exit 1; }
 
 python3 -m flow.netlist --cdl "$work/test_decoder.cdl" --spef "$results/6_final.spef" \
-  --listed signoff/lna.toml --out "$work/test_decoder.spice"
+  --listed signoff/lna.toml --out "$work/test_decoder.spice" --lvs-out "$work/test_decoder_lvs.spice"

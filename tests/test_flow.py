@@ -76,6 +76,13 @@ def test_routed_decoder_behind_the_wrapper():
     assert sum(line.startswith("Cwire_") for line in lines) == len(NETS)
 
 
+def test_lvs_decoder_has_the_same_cells_and_no_capacitors():
+    wired = netlist.build(CDL, spef(), "a test").splitlines()
+    bare = netlist.build(CDL, spef(), "a test", wires_included=False).splitlines()
+    assert not any(line.startswith("Cwire_") for line in bare)
+    assert [line for line in wired if line.startswith("X")] == [line for line in bare if line.startswith("X")]
+
+
 def test_a_net_without_wire_capacitance_fails():
     with pytest.raises(netlist.NetlistError, match="net5"):
         netlist.build(CDL, spef(skip="net5"), "a test")
