@@ -59,3 +59,8 @@ Power-down
 ----------
 
 In power-down VDDF rests at VDD, so the gates stay in inversion and the filter stays charged. Drains, sources and body are all on VSS, so no junction is reverse-biased and no channel carries current. The powerdown bench at ff_cold reads 3.04 nA before and after the change. The kit's nfet_01v8 cards set igcmod = igbmod = 0, so no bench shows gate tunnelling. The 0.1 uA budget leaves about 97 nA for it, which is 1.1 mA/cm2 over the 8840 um2 of gate. No model on this machine gives the tunnelling current of the kit's 4.1 nm oxide, so that margin rests on the kit's own choice to leave it out.
+
+Wide-metal spacing at the resistor's VDDF end
+---------------------------------------------
+
+The first drawing took the core's current from the resistor's VDDF end to the riser along the bottom row's upper gate bar, 0.44 um of met1 over 53 um (about 15 ohm, outside the capacitance-only extraction, and under half the 2.9 mA that the supply straps are sized for). The resistor was turned round so that its VDDF end lies against the riser. Its end pad, the link to the riser and the riser then form one met1 shape wider than 3 um, and the run of ``signoff run signoff/rail_filter.toml`` on that drawing (before commit 329b71f) failed drc: KLayout reported m1.3ab and Magic met1.3a and met1.3b (0.28 um from wide met1) where the gate bar and the p-tap strip above the row passed 0.18 um and 0.2 um from it. The link now reaches up to the bar, so the bar is part of the wide shape, and the p-tap strip above the resistor starts 0.5 um right of the pad. Both decks are clean.
