@@ -3,8 +3,8 @@ import klayout.db as db
 from geometry import snap
 
 # stacked capacitor units: cap_mim_m3_1 (met3 to met4) with cap_mim_m3_2 (met4 to met5)
-# over it, drawn from raw layers because the generators each add a contact strip on the
-# shared met4 plate that would short VDDF to VSS
+# over it. They are drawn from raw layers because each generator ties a strip beside its
+# plate to its bottom plate, and in a stack those strips would short VDDF to VSS.
 UNIT = 27.0
 UNIT_GAP = 1.2
 COLUMNS = ROWS = 4
@@ -26,6 +26,8 @@ RIGHT = ARRAY_X + SPAN + CLEARANCE + STRIP
 MOS_LEFT = LEFT + RISER + 0.5
 ROW_PITCH = 12.01
 MOS_ROWS = 9
+
+# from a row's centre: the generator's gate pads start at PAD_EDGE, the VDDF bars reach BAR_EDGE
 PAD_EDGE = 5.16
 BAR_EDGE = 5.6
 TAP_OFFSET = 6.005
