@@ -9,6 +9,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import geometry
+from geometry import snap
 
 ROOT = geometry.ROOT
 DECODER = ROOT / "build/flow/results/sky130hd/test_decoder/base/6_final.gds"
@@ -18,6 +19,38 @@ LEF = ROOT / "build/lef/coexist_lna.lef"
 NETLIST = ROOT / "build/macro/coexist_lna.spice"
 LABEL_PURPOSE, PIN_PURPOSE = 5, 16
 SIGNAL_WIDTH = 0.5
+STUB = 1.0
+
+# a cut stack next to a cell's MIM keeps its met3 1.34 um from the plate (capm.11)
+MIM_CLEARANCE = 2.0
+
+# outline and lower-left corners of the blocks, in um
+WIDTH, HEIGHT = 237.0, 202.0
+CORE = (2.0, 9.0)
+RAIL = (2.0, 86.0)
+DETECTOR = (131.0, 27.83)
+MIRROR = (131.0, 140.8)
+REFERENCE = (185.0, 95.0)
+DECODER_AT = (180.0, 9.0)
+
+# vertical tracks (met2) of the spine between the core and filter and the blocks on the right
+SPINE = {"VDDF": 122.5, "VB2": 124.5, "REP": 125.5, "VBG": 126.5, "VSS": 128.5}
+
+# vertical tracks right of the decoder, one a decoder output
+DECODER_TRACKS = {"ON": 227.0, "ON_B": 228.0, "EN_REP": 229.0, "LOW": 230.0, "LOW_B": 231.0,
+                  "EN_REP_B": 232.0, "EN_DET": 233.0, "EN_CLAMP": 234.0}
+
+# horizontal tracks (met3)
+BOTTOM_TRACKS = {"LOW": 2.0, "LOW_B": 3.0, "VBG": 5.0}
+TRUNKS = {"VDD": 79.5, "VSS": 84.0}
+UPPER_TRACKS = {"VBD": 132.0, "PB": 134.0, "ON": 136.0, "ON_B": 137.0, "VB2": 138.5}
+TOP_TRACK = 198.5
+POWER_WIDTH = 2.0
+VDD_END, VSS_END = 196.0, 207.0
+OUT_PIN_X = 117.0
+DETECTOR_VSS_X = 172.0
+VBD_X = 174.0
+DECODER_VDD_X, DECODER_VSS_X = 176.5, 178.5
 VIA_PAD = 0.5
 METALS = {number: name for name, (number, _) in geometry.LAYERS.items() if name in geometry.LABELS}
 
@@ -49,6 +82,27 @@ class Block:
         drawing.top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
         self.box = self.trans * top.dbbox()
         self.pins = {name: [(layer, self.trans * pin) for layer, pin in boxes] for name, boxes in self.pins.items()}
+
+    def stub(self, macro, name, reach=STUB, index=0):
+        """The pin's metal carried straight out of the block by reach, and the point where it ends.
+
+        Cuts onto a pin inside the block could land on a plate or a cut of the block's own, so
+        every route starts outside.
+        """
+        layer, box = self.pin(name, index)
+        side = min((box.left - self.box.left, "west"), (self.box.right - box.right, "east"),
+                   (box.bottom - self.box.bottom, "south"), (self.box.top - box.top, "north"))[1]
+        thick = max(SIGNAL_WIDTH, min(box.width(), box.height()))
+        x, y = box.center().x, box.center().y
+        if side in ("west", "east"):
+            end = self.box.left - reach if side == "west" else self.box.right + reach
+            edge = box.left if side == "west" else box.right
+            macro.rect(layer, snap(min(edge, end)), snap(y - thick / 2), snap(max(edge, end)), snap(y + thick / 2))
+            return layer, (snap(end), snap(y))
+        end = self.box.bottom - reach if side == "south" else self.box.top + reach
+        edge = box.bottom if side == "south" else box.top
+        macro.rect(layer, snap(x - thick / 2), snap(min(edge, end)), snap(x + thick / 2), snap(max(edge, end)))
+        return layer, (snap(x), snap(end))
 
     def pin(self, name, index=0):
         """Layer and box of one of the block's pins."""
@@ -82,7 +136,8 @@ class Macro(geometry.Drawing):
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if x1 != x2 and y1 != y2:
                 raise ValueError(f"strap segment {x1, y1} to {x2, y2} is not Manhattan")
-            self.rect(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+            self.rect(layer, snap(min(x1, x2) - half), snap(min(y1, y2) - half),
+                      snap(max(x1, x2) + half), snap(max(y1, y2) + half))
 
     def via(self, lower, upper, x, y, width, height=None):
         """A stack of cuts from lower to upper, centred on x, y."""
@@ -91,7 +146,7 @@ class Macro(geometry.Drawing):
         if lower == upper:
             return
         height = width if height is None else height
-        self.stack(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+        self.stack(lower, upper, snap(x - width / 2), snap(y - height / 2), snap(x + width / 2), snap(y + height / 2))
 
     def route(self, points, start, end, width=SIGNAL_WIDTH, horizontal="met3", vertical="met2"):
         """A strap through points with horizontal runs on one layer and vertical runs on another.
@@ -99,6 +154,7 @@ class Macro(geometry.Drawing):
         start and end are the layers of the pins under the first and last points, and each
         bend and each pin gets its stack of cuts.
         """
+        points = [(snap(x), snap(y)) for x, y in points]
         layers = []
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if y1 == y2 and x1 != x2:
@@ -162,9 +218,147 @@ def main():
     write_lef()
 
 
+def cell_gds(name):
+    path = ROOT / "build/gds" / f"{name}.gds"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is not drawn")
+    return path
+
+
+def centre(box):
+    return box.center().x, box.center().y
+
+
 def draw(macro):
-    raise NotImplementedError
+    # blocks: core under the rail filter on the left, the rest right of a spine of straps
+    core = Block(macro, cell_gds("lna_core"), *CORE)
+    rail = Block(macro, cell_gds("rail_filter"), *RAIL, rotation=180, mirror=True)
+    detector = Block(macro, cell_gds("detector"), *DETECTOR, mirror=True)
+    mirror = Block(macro, cell_gds("bias_mirror"), *MIRROR)
+    reference = Block(macro, cell_gds("bias_ref"), *REFERENCE)
+    decoder = Block(macro, DECODER, *DECODER_AT)
+    macro.rect("boundary", 0, 0, WIDTH, HEIGHT)
+
+    rf_pins(macro, core, detector)
+    supplies(macro, core, rail, detector, mirror, reference, decoder)
+    bias_lines(macro, core, rail, detector, mirror, reference)
+    decoder_lines(macro, core, mirror, reference, decoder)
 
 
-if __name__ == "__main__":
-    main()
+def rf_pins(macro, core, detector):
+    # RFIN straight down to the lower edge
+    _, box = core.pin("RFIN")
+    macro.rect("met4", box.left, 0, box.right, box.bottom)
+    macro.pin("met4", "RFIN", box.left, 0, box.right, 1.0)
+
+    # OUT across to the detector's coupling plate, and down to the lower edge
+    _, out = core.pin("OUT")
+    _, plate = detector.pin("IN")
+    left = core.box.right + STUB
+    macro.rect("met3", out.left, out.bottom, left + out.height(), out.top)
+    macro.via("met3", "met4", left + out.height() / 2, out.center().y, out.height())
+    macro.rect("met4", left, out.bottom, plate.right, out.top)
+    half = out.height() / 2
+    macro.rect("met4", OUT_PIN_X - half, 0, OUT_PIN_X + half, out.top)
+    macro.pin("met4", "OUT", OUT_PIN_X - half, 0, OUT_PIN_X + half, 1.0)
+
+
+def supplies(macro, core, rail, detector, mirror, reference, decoder):
+    vdd, vss = TRUNKS["VDD"], TRUNKS["VSS"]
+    half = POWER_WIDTH / 2
+
+    # trunks between the core and the filter, from their pins at the left edge
+    macro.strap("met3", [(half, vdd), (VDD_END, vdd)], POWER_WIDTH)
+    macro.strap("met3", [(half, vss), (VSS_END, vss)], POWER_WIDTH)
+    macro.pin("met3", "VDD", 0, vdd - half, 1.0, vdd + half)
+    macro.pin("met3", "VSS", 0, vss - half, 1.0, vss + half)
+
+    # filter: VDD down on met2, VSS pin stretched onto its trunk
+    layer, point = rail.stub(macro, "VDD", reach=rail.box.bottom - vdd)
+    _, box = rail.pin("VDD")
+    macro.via(layer, "met3", *point, box.width(), POWER_WIDTH)
+    layer, point = rail.stub(macro, "VSS", reach=rail.box.bottom - vss)
+
+    # core VSS along the spine's own strap, which also feeds the mirror
+    x = SPINE["VSS"]
+    layer, point = core.stub(macro, "VSS")
+    macro.route([point, (x, point[1]), (x, vss)], layer, "met3", POWER_WIDTH)
+    layer, point = mirror.stub(macro, "VSS", reach=mirror.box.left - x)
+    macro.route([(x, vss), point], "met3", layer, POWER_WIDTH)
+
+    # detector
+    layer, point = detector.stub(macro, "VDD")
+    macro.route([point, (point[0], vdd)], layer, "met3", POWER_WIDTH)
+    layer, point = detector.stub(macro, "VSS")
+    macro.route([point, (DETECTOR_VSS_X, point[1]), (DETECTOR_VSS_X, vss)], layer, "met3", POWER_WIDTH)
+
+    # mirror and reference from below
+    for block in (mirror, reference):
+        layer, point = block.stub(macro, "VDD")
+        macro.route([(point[0], vdd), point], "met3", layer, POWER_WIDTH, vertical="met2")
+    layer, point = reference.stub(macro, "VSS")
+    macro.route([(point[0], vss), point], "met3", layer, POWER_WIDTH)
+
+    # decoder straps on met5, carried out past its left edge and down to the trunks
+    for net, x in (("VDD", DECODER_VDD_X), ("VSS", DECODER_VSS_X)):
+        _, box = decoder.pin(net)
+        macro.rect("met5", x - 1.0, box.bottom, box.left + 1.0, box.top)
+        macro.via("met2", "met5", x, box.center().y, 1.6)
+        macro.route([(x, box.center().y), (x, TRUNKS[net])], "met2", "met3", 1.0)
+
+
+def bias_lines(macro, core, rail, detector, mirror, reference):
+    # VDDF from the filter down the spine to the core, narrowed to the core's pin
+    x = SPINE["VDDF"]
+    layer, source = rail.stub(macro, "VDDF")
+    _, sink = core.pin("VDDF")
+    macro.route([source, (x, source[1]), (x, sink.center().y)], layer, "met2", POWER_WIDTH)
+    macro.route([(x, sink.center().y), (sink.left, sink.center().y)], "met2", "met3", sink.height())
+
+    # VB2 from the mirror's lower edge down the spine to the core's upper right
+    y, x = UPPER_TRACKS["VB2"], SPINE["VB2"]
+    layer, source = mirror.stub(macro, "VB2", reach=mirror.box.bottom - y)
+    end, sink = core.stub(macro, "VB2")
+    macro.route([source, (x, y), (x, sink[1]), sink], layer, end)
+
+    # VBG from the mirror's upper edge, over the top and down the spine to the core's lower edge
+    x = SPINE["VBG"]
+    layer, source = mirror.stub(macro, "VBG", reach=TOP_TRACK - mirror.box.top)
+    end, sink = core.stub(macro, "VBG", reach=core.box.bottom - BOTTOM_TRACKS["VBG"])
+    macro.route([source, (x, TOP_TRACK), (x, sink[1]), sink], layer, end)
+
+    # VBD from the mirror down to the detector's right edge
+    y = UPPER_TRACKS["VBD"]
+    layer, source = mirror.stub(macro, "VBD", reach=mirror.box.bottom - y)
+    end, sink = detector.stub(macro, "VBD", reach=VBD_X - detector.box.right)
+    macro.route([source, (VBD_X, y), sink], layer, end)
+
+    # PB from the mirror to the reference's upper edge
+    y = UPPER_TRACKS["PB"]
+    layer, source = mirror.stub(macro, "PB", reach=mirror.box.bottom - y)
+    end, sink = reference.stub(macro, "PB", reach=MIM_CLEARANCE)
+    macro.route([source, (sink[0], y), sink], layer, end)
+
+
+def decoder_lines(macro, core, mirror, reference, decoder):
+    # inputs straight out to the right edge
+    for net in ("TEST0", "TEST1", "EN", "LOW_GAIN"):
+        _, box = decoder.pin(net)
+        macro.rect("met3", box.left, box.bottom, WIDTH, box.top)
+        macro.pin("met3", net, WIDTH - 1.0, box.bottom, WIDTH, box.top)
+
+    # ON and ON_B up the decoder's channel to the reference's right edge and the mirror's lower edge
+    for net in ("ON", "ON_B"):
+        x, y = DECODER_TRACKS[net], UPPER_TRACKS[net]
+        layer, source = decoder.stub(macro, net, reach=x - decoder.box.right)
+        end, at_mirror = mirror.stub(macro, net, reach=mirror.box.bottom - y)
+        macro.route([source, (x, y), at_mirror], layer, end)
+        end, at_reference = reference.stub(macro, net)
+        macro.route([(x, at_reference[1]), at_reference], "met2", end)
+
+    # LOW and LOW_B down the channel and along the lower edge to the core's lower left
+    for net in ("LOW", "LOW_B"):
+        x, y = DECODER_TRACKS[net], BOTTOM_TRACKS[net]
+        layer, source = decoder.stub(macro, net, reach=x - decoder.box.right)
+        end, sink = core.stub(macro, net, reach=core.box.bottom - y)
+        macro.route([source, (x, y), sink], layer, end)
