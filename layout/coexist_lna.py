@@ -87,20 +87,22 @@ class Block:
         """The pin's metal carried straight out of the block by reach, and the point where it ends.
 
         Cuts onto a pin inside the block could land on a plate or a cut of the block's own, so
-        every route starts outside.
+        every route starts outside. The strap covers the whole pin shape, because the flow draws
+        the last stretch of its pins on the pin purpose alone, which the copy drops.
         """
         layer, box = self.pin(name, index)
         side = min((box.left - self.box.left, "west"), (self.box.right - box.right, "east"),
                    (box.bottom - self.box.bottom, "south"), (self.box.top - box.top, "north"))[1]
         thick = max(SIGNAL_WIDTH, min(box.width(), box.height()))
         x, y = box.center().x, box.center().y
+        macro.rect(layer, box.left, box.bottom, box.right, box.top)
         if side in ("west", "east"):
-            end = self.box.left - reach if side == "west" else self.box.right + reach
-            edge = box.left if side == "west" else box.right
+            edge = self.box.left if side == "west" else self.box.right
+            end = edge - reach if side == "west" else edge + reach
             macro.rect(layer, snap(min(edge, end)), snap(y - thick / 2), snap(max(edge, end)), snap(y + thick / 2))
             return layer, (snap(end), snap(y))
-        end = self.box.bottom - reach if side == "south" else self.box.top + reach
-        edge = box.bottom if side == "south" else box.top
+        edge = self.box.bottom if side == "south" else self.box.top
+        end = edge - reach if side == "south" else edge + reach
         macro.rect(layer, snap(x - thick / 2), snap(min(edge, end)), snap(x + thick / 2), snap(max(edge, end)))
         return layer, (snap(x), snap(end))
 
