@@ -25,32 +25,35 @@ STUB = 1.0
 MIM_CLEARANCE = 2.0
 
 # outline and lower-left corners of the blocks, in um
-WIDTH, HEIGHT = 237.0, 202.0
+WIDTH, HEIGHT = 239.0, 202.0
 CORE = (2.0, 9.0)
 RAIL = (2.0, 86.0)
 DETECTOR = (131.0, 27.83)
+TEST_BUS = (180.0, 9.0)
 MIRROR = (131.0, 140.8)
-REFERENCE = (185.0, 95.0)
-DECODER_AT = (180.0, 9.0)
+REFERENCE = (131.0, 95.0)
+DECODER_AT = (183.0, 86.0)
 
 # vertical tracks (met2) of the spine between the core and filter and the blocks on the right
 SPINE = {"VDDF": 122.5, "VB2": 124.5, "REP": 125.5, "VBG": 126.5, "VSS": 128.5}
 
 # vertical tracks right of the decoder, one a decoder output
-DECODER_TRACKS = {"ON": 227.0, "ON_B": 228.0, "EN_REP": 229.0, "LOW": 230.0, "LOW_B": 231.0,
-                  "EN_REP_B": 232.0, "EN_DET": 233.0, "EN_CLAMP": 234.0}
+DECODER_TRACKS = {"ON": 229.0, "ON_B": 230.0, "LOW": 231.0, "LOW_B": 232.0, "EN_REP": 233.0,
+                  "EN_CLAMP": 234.0, "EN_DET": 235.0, "EN_REP_B": 236.0}
+
+# other vertical tracks
+VERTICAL = {"ATEST": 177.0, "DET": 172.0, "ON": 171.5, "ON_B": 172.5, "VBD": 174.0, "DETECTOR_VSS": 176.0,
+            "DECODER_VDD": 179.5, "DECODER_VSS": 181.5, "BUS_VDD": 213.0, "BUS_VSS": 215.0, "MIRROR_VDD": 169.7}
 
 # horizontal tracks (met3)
-BOTTOM_TRACKS = {"LOW": 2.0, "LOW_B": 3.0, "VBG": 5.0}
+BOTTOM_TRACKS = {"LOW": 2.0, "LOW_B": 3.0, "EN_REP": 4.0, "VBG": 5.0, "EN_CLAMP": 5.0, "EN_DET": 6.0, "BUS_VSS": 7.75}
 TRUNKS = {"VDD": 79.5, "VSS": 84.0}
+LOWER_TRACKS = {"DET": 52.63, "EN_REP_B": 56.0}
 UPPER_TRACKS = {"VBD": 132.0, "PB": 134.0, "ON": 136.0, "ON_B": 137.0, "VB2": 138.5}
 TOP_TRACK = 198.5
 POWER_WIDTH = 2.0
-VDD_END, VSS_END = 196.0, 207.0
+VDD_END, VSS_END = 214.0, 216.0
 OUT_PIN_X = 117.0
-DETECTOR_VSS_X = 172.0
-VBD_X = 174.0
-DECODER_VDD_X, DECODER_VSS_X = 176.5, 178.5
 VIA_PAD = 0.5
 METALS = {number: name for name, (number, _) in geometry.LAYERS.items() if name in geometry.LABELS}
 
@@ -156,7 +159,8 @@ class Macro(geometry.Drawing):
         start and end are the layers of the pins under the first and last points, and each
         bend and each pin gets its stack of cuts.
         """
-        points = [(snap(x), snap(y)) for x, y in points]
+        snapped = [(snap(x), snap(y)) for x, y in points]
+        points = [point for index, point in enumerate(snapped) if index == 0 or point != snapped[index - 1]]
         layers = []
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             if y1 == y2 and x1 != x2:
@@ -233,21 +237,25 @@ def centre(box):
 
 def draw(macro):
     # blocks: core under the rail filter on the left, the rest right of a spine of straps
-    core = Block(macro, cell_gds("lna_core"), *CORE)
-    rail = Block(macro, cell_gds("rail_filter"), *RAIL, rotation=180, mirror=True)
-    detector = Block(macro, cell_gds("detector"), *DETECTOR, mirror=True)
-    mirror = Block(macro, cell_gds("bias_mirror"), *MIRROR)
-    reference = Block(macro, cell_gds("bias_ref"), *REFERENCE)
-    decoder = Block(macro, DECODER, *DECODER_AT)
+    blocks = {
+        "core": Block(macro, cell_gds("lna_core"), *CORE),
+        "rail": Block(macro, cell_gds("rail_filter"), *RAIL, rotation=180, mirror=True),
+        "detector": Block(macro, cell_gds("detector"), *DETECTOR, mirror=True),
+        "bus": Block(macro, cell_gds("test_bus"), *TEST_BUS),
+        "mirror": Block(macro, cell_gds("bias_mirror"), *MIRROR),
+        "reference": Block(macro, cell_gds("bias_ref"), *REFERENCE),
+        "decoder": Block(macro, DECODER, *DECODER_AT),
+    }
     macro.rect("boundary", 0, 0, WIDTH, HEIGHT)
 
-    rf_pins(macro, core, detector)
-    supplies(macro, core, rail, detector, mirror, reference, decoder)
-    bias_lines(macro, core, rail, detector, mirror, reference)
-    decoder_lines(macro, core, mirror, reference, decoder)
+    rf_lines(macro, **blocks)
+    supplies(macro, **blocks)
+    bias_lines(macro, **blocks)
+    test_lines(macro, **blocks)
+    decoder_lines(macro, **blocks)
 
 
-def rf_pins(macro, core, detector):
+def rf_lines(macro, core, detector, **others):
     # RFIN straight down to the lower edge
     _, box = core.pin("RFIN")
     macro.rect("met4", box.left, 0, box.right, box.bottom)
@@ -265,7 +273,7 @@ def rf_pins(macro, core, detector):
     macro.pin("met4", "OUT", OUT_PIN_X - half, 0, OUT_PIN_X + half, 1.0)
 
 
-def supplies(macro, core, rail, detector, mirror, reference, decoder):
+def supplies(macro, core, rail, detector, bus, mirror, reference, decoder):
     vdd, vss = TRUNKS["VDD"], TRUNKS["VSS"]
     half = POWER_WIDTH / 2
 
@@ -279,7 +287,7 @@ def supplies(macro, core, rail, detector, mirror, reference, decoder):
     layer, point = rail.stub(macro, "VDD", reach=rail.box.bottom - vdd)
     _, box = rail.pin("VDD")
     macro.via(layer, "met3", *point, box.width(), POWER_WIDTH)
-    layer, point = rail.stub(macro, "VSS", reach=rail.box.bottom - vss)
+    rail.stub(macro, "VSS", reach=rail.box.bottom - vss)
 
     # core VSS along the spine's own strap, which also feeds the mirror
     x = SPINE["VSS"]
@@ -290,26 +298,37 @@ def supplies(macro, core, rail, detector, mirror, reference, decoder):
 
     # detector
     layer, point = detector.stub(macro, "VDD")
-    macro.route([point, (point[0], vdd)], layer, "met3", POWER_WIDTH)
+    macro.route([point, (point[0], vdd)], layer, "met3", 1.0)
+    x = VERTICAL["DETECTOR_VSS"]
     layer, point = detector.stub(macro, "VSS")
-    macro.route([point, (DETECTOR_VSS_X, point[1]), (DETECTOR_VSS_X, vss)], layer, "met3", POWER_WIDTH)
+    macro.route([point, (x, point[1]), (x, vss)], layer, "met3", 1.0)
 
-    # mirror and reference from below
-    for block in (mirror, reference):
-        layer, point = block.stub(macro, "VDD")
-        macro.route([(point[0], vdd), point], "met3", layer, POWER_WIDTH, vertical="met2")
+    # mirror and reference
+    layer, point = mirror.stub(macro, "VDD")
+    macro.route([point, (point[0], vdd)], layer, "met3", 1.0)
+    layer, point = reference.stub(macro, "VDD")
+    macro.route([(point[0], vdd), point], "met3", layer, POWER_WIDTH, vertical="met2")
     layer, point = reference.stub(macro, "VSS")
     macro.route([(point[0], vss), point], "met3", layer, POWER_WIDTH)
 
+    # test bus: VDD up its right side, VSS under it and up
+    x = VERTICAL["BUS_VDD"]
+    layer, point = bus.stub(macro, "VDD")
+    macro.route([point, (x, point[1]), (x, vdd)], layer, "met3", 1.0)
+    x, y = VERTICAL["BUS_VSS"], BOTTOM_TRACKS["BUS_VSS"]
+    layer, point = bus.stub(macro, "VSS", reach=bus.box.bottom - y)
+    macro.route([point, (x, y), (x, vss)], layer, "met3", 1.0)
+
     # decoder straps on met5, carried out past its left edge and down to the trunks
-    for net, x in (("VDD", DECODER_VDD_X), ("VSS", DECODER_VSS_X)):
+    for net in ("VDD", "VSS"):
+        x = VERTICAL[f"DECODER_{net}"]
         _, box = decoder.pin(net)
         macro.rect("met5", x - 1.0, box.bottom, box.left + 1.0, box.top)
         macro.via("met2", "met5", x, box.center().y, 1.6)
         macro.route([(x, box.center().y), (x, TRUNKS[net])], "met2", "met3", 1.0)
 
 
-def bias_lines(macro, core, rail, detector, mirror, reference):
+def bias_lines(macro, core, rail, detector, mirror, reference, **others):
     # VDDF from the filter down the spine to the core, narrowed to the core's pin
     x = SPINE["VDDF"]
     layer, source = rail.stub(macro, "VDDF")
@@ -330,10 +349,10 @@ def bias_lines(macro, core, rail, detector, mirror, reference):
     macro.route([source, (x, TOP_TRACK), (x, sink[1]), sink], layer, end)
 
     # VBD from the mirror down to the detector's right edge
-    y = UPPER_TRACKS["VBD"]
+    y, x = UPPER_TRACKS["VBD"], VERTICAL["VBD"]
     layer, source = mirror.stub(macro, "VBD", reach=mirror.box.bottom - y)
-    end, sink = detector.stub(macro, "VBD", reach=VBD_X - detector.box.right)
-    macro.route([source, (VBD_X, y), sink], layer, end)
+    end, sink = detector.stub(macro, "VBD")
+    macro.route([source, (x, y), (x, sink[1]), sink], layer, end)
 
     # PB from the mirror to the reference's upper edge
     y = UPPER_TRACKS["PB"]
@@ -342,21 +361,42 @@ def bias_lines(macro, core, rail, detector, mirror, reference):
     macro.route([source, (sink[0], y), sink], layer, end)
 
 
-def decoder_lines(macro, core, mirror, reference, decoder):
+def test_lines(macro, core, detector, bus, **others):
+    # REP down the spine and under the detector to the bus's left edge
+    x = SPINE["REP"]
+    layer, source = core.stub(macro, "REP")
+    end, sink = bus.stub(macro, "REP")
+    macro.route([source, (x, source[1]), (x, sink[1]), sink], layer, end)
+
+    # DET over the detector and down to the bus's left edge
+    x, y = VERTICAL["DET"], LOWER_TRACKS["DET"]
+    layer, source = detector.stub(macro, "DET")
+    end, sink = bus.stub(macro, "DET")
+    macro.route([source, (source[0], y), (x, y), (x, sink[1]), sink], layer, end)
+
+    # ATEST down to the lower edge
+    x = VERTICAL["ATEST"]
+    layer, source = bus.stub(macro, "ATEST", reach=bus.box.left - x)
+    macro.route([source, (x, 0.5)], layer, "met2", 1.0)
+    macro.pin("met2", "ATEST", x - 0.5, 0, x + 0.5, 1.0)
+
+
+def decoder_lines(macro, core, bus, mirror, reference, decoder, **others):
     # inputs straight out to the right edge
     for net in ("TEST0", "TEST1", "EN", "LOW_GAIN"):
         _, box = decoder.pin(net)
         macro.rect("met3", box.left, box.bottom, WIDTH, box.top)
         macro.pin("met3", net, WIDTH - 1.0, box.bottom, WIDTH, box.top)
 
-    # ON and ON_B up the decoder's channel to the reference's right edge and the mirror's lower edge
+    # ON and ON_B up the channel to the mirror's lower edge, with a branch down to the reference
     for net in ("ON", "ON_B"):
         x, y = DECODER_TRACKS[net], UPPER_TRACKS[net]
         layer, source = decoder.stub(macro, net, reach=x - decoder.box.right)
         end, at_mirror = mirror.stub(macro, net, reach=mirror.box.bottom - y)
-        macro.route([source, (x, y), at_mirror], layer, end)
+        macro.route([source, (x, y), (at_mirror[0], y), at_mirror], layer, end)
+        branch = VERTICAL[net]
         end, at_reference = reference.stub(macro, net)
-        macro.route([(x, at_reference[1]), at_reference], "met2", end)
+        macro.route([(branch, y), (branch, at_reference[1]), at_reference], "met3", end)
 
     # LOW and LOW_B down the channel and along the lower edge to the core's lower left
     for net in ("LOW", "LOW_B"):
@@ -364,3 +404,14 @@ def decoder_lines(macro, core, mirror, reference, decoder):
         layer, source = decoder.stub(macro, net, reach=x - decoder.box.right)
         end, sink = core.stub(macro, net, reach=core.box.bottom - y)
         macro.route([source, (x, y), sink], layer, end)
+
+    # bus enables: three along the lower edge to the bus's lower edge, EN_REP_B over its top
+    for net in ("EN_REP", "EN_CLAMP", "EN_DET"):
+        x, y = DECODER_TRACKS[net], BOTTOM_TRACKS[net]
+        layer, source = decoder.stub(macro, net, reach=x - decoder.box.right)
+        end, sink = bus.stub(macro, net, reach=bus.box.bottom - y)
+        macro.route([source, (x, y), sink], layer, end)
+    x, y = DECODER_TRACKS["EN_REP_B"], LOWER_TRACKS["EN_REP_B"]
+    layer, source = decoder.stub(macro, "EN_REP_B", reach=x - decoder.box.right)
+    end, sink = bus.stub(macro, "EN_REP_B", reach=y - bus.box.top)
+    macro.route([source, (x, y), sink], layer, end)
