@@ -42,7 +42,7 @@ KICK_COLUMN = 25.8
 ON_B_COLUMN = 26.6
 REF_RISER = 4.2
 
-# RS and RK side by side, placed by their left ends; their right ends are VSS
+# RS and RK side by side, placed by their left ends, so that a change of length moves only their VSS ends
 RESISTOR_LEFT = 3.12
 RS_Y, RK_Y = 8.6, 10.9
 KICK_SOURCE_TRACK = (12.0, 12.33)
