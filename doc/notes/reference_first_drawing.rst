@@ -27,4 +27,4 @@ The first drawing of bias_ref failed ``signoff run signoff/bias_ref.toml --only 
      - the block started at the first strip instead of covering the dummy's pad
      - each end block covers its three strips and three pads
 
-The same run then passed, and the whole configuration ended SIGNOFF PASS with ramp_us of 0.213, 0.385, 0.470 and 0.078 us at tt, ss_hot, ss_cold and ff_cold (extracted reference, other cells schematic).
+The same run then passed. On commit e0f5915 the whole configuration ends SIGNOFF PASS, with ramp_us of 0.212, 0.386, 0.470 and 0.079 us at tt, ss_hot, ss_cold and ff_cold (extracted reference, other cells schematic), and an area of 1054 um2.
