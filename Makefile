@@ -82,7 +82,7 @@ settling: deps layout flow model
 model-records: deps layout flow model
 	python3 -m benches.records model -j $(JOBS)
 
-pictures: deps layout
+pictures: deps layout macro
 	python3 layout/pictures.py
 
 # datasheet curves outside CI, with MODEL=folder for the model's CSV files

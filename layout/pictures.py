@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lna_core", "bias_ref", "bias_mirror", "rail_filter", "detector"]
+CELLS = ["lna_core", "bias_ref", "bias_mirror", "rail_filter", "detector", "coexist_lna"]
 WIDTH = 640
 
 # interconnect and device layers only, so that implants and markers do not hide the wiring
