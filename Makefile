@@ -26,7 +26,7 @@ sim: deps layout flow model
 	signoff sim signoff/lna.toml system --corner tt
 
 # each drawn cell, redrawn when its drawing, its device list or the shared geometry changes
-DRAWN := lna_core bias_mirror rail_filter
+DRAWN := lna_core bias_mirror rail_filter test_bus
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 layout: deps $(GDS)

@@ -1,4 +1,4 @@
-detector bench: detector law, coupling, and the gain read from its DC shift at -40 dBm
+detector bench: detector law, coupling, and the gain read from its DC shift at ATEST at -40 dBm
 .include ../cells/coexist_lna.spice
 .include harness.sp
 
@@ -31,7 +31,7 @@ Vdetforce detforce 0 0
 Rdetforce detforce xdut.det 1e15
 
 .control
-save v(out) v(emf) v(xdut.det) v(xdut.xdetector.gate) i(vdetforce)
+save v(out) v(emf) v(atest) v(xdut.det) v(xdut.xdetector.gate) i(vdetforce)
 
 * coupling to the gate and true gain
 ac lin 1 2.44e9 2.44e9
@@ -41,28 +41,36 @@ set coupling = "$&coupling"
 set gain_true_db = "$&gain_true_db"
 print coupling gain_true_db
 
-* tone
+* tone, read at ATEST through the test bus's buffer
 tran 10p 200n 0 10p
 meas tran gate_bias find v(xdut.xdetector.gate) at=0
 meas tran det_start find v(xdut.det) at=0
-meas tran det_early avg v(xdut.det) from=140n to=160n
 meas tran det_settled avg v(xdut.det) from=180n to=200n
+let atest_start = -1
+let atest_early = -1
+let atest_settled = -1
+meas tran atest_start find v(atest) at=0
+meas tran atest_early avg v(atest) from=140n to=160n
+meas tran atest_settled avg v(atest) from=180n to=200n
 meas tran emf_rms rms v(emf) from=0 to=200n
 let det_shift_mv = (det_settled - det_start)*1e3
-let det_drift_uv = (det_settled - det_early)*1e6
+let atest_shift_mv = (atest_settled - atest_start)*1e3
+let atest_drift_uv = (atest_settled - atest_early)*1e6
 let available_peak = emf_rms*sqrt(2)/2
 set available_peak = "$&available_peak"
-set det_settled = "$&det_settled"
+let det_level = det_start + atest_shift_mv*1e-3
+set det_level = "$&det_level"
 let gate_low = gate_bias - 30m
 let gate_high = gate_bias + 30m
 set gate_low = "$&gate_low"
 set gate_high = "$&gate_high"
-print det_shift_mv det_drift_uv
+print det_shift_mv atest_shift_mv atest_drift_uv
 
 * Law: current into DET from the detector less what DET's loads draw, gate stepped by
-* 15 mV with DET held where the tone left it. The gate peak is the amplitude whose cycle
-* average of this law is zero, taken from its Taylor terms up to the fourth.
-alter vdetforce dc = $det_settled
+* 15 mV with DET held at its quiet level plus the shift that ATEST read. The gate peak is
+* the amplitude whose cycle average of this law is zero, taken from its Taylor terms up to
+* the fourth.
+alter vdetforce dc = $det_level
 alter rdetforce = 1m
 alter rgateforce = 1m
 dc vgateforce $gate_low $gate_high 15m

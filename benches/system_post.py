@@ -24,11 +24,15 @@ CLAMPED_CEILING_V = 0.02
 
 # Readings must have stopped moving by the window's end. The code edges move M1's current
 # by about 1 % per us for a few tens of ns, and a bias still settling moves several times
-# faster. DET recovers from the tester's line with a time constant near 0.1 us, so 5 mV per
+# faster. ATEST settles on the tester's line with a time constant near 0.1 us, so 5 mV per
 # us leaves 0.5 mV, under the 0.87 mV that moves the detector's gain estimate by 1 dB.
 DRIFT_GAP = 40e-9
 BIAS_DRIFT_CEILING = 0.03e6
-DET_DRIFT_CEILING = 5e-3 * 1e6
+READING_DRIFT_CEILING = 5e-3 * 1e6
+
+# in code 10 ATEST reads DET through the test bus's follower, one low-threshold PMOS
+# source-gate voltage above it (0.67 to 0.81 V over the corners)
+FOLLOWER_OFFSET_V = (0.5, 1.0)
 
 
 def value_at(plot, name, time):
@@ -82,12 +86,12 @@ def code_checks(plot, vdd):
             failures.append(f"code {code}: M1's current still moves {bias_drift * 1e-4:.2f} % per us")
 
         if code == "10":
-            det_drift = compression.drift(part["time"], part["v(xdut.det)"], FREQUENCY, PERIODS, DRIFT_GAP)
-            print(f"code_10_det_drift_mv_per_us = {det_drift * 1e-3:.4f}")
-            if abs(det_drift) > DET_DRIFT_CEILING:
-                failures.append(f"code 10: DET still moves {det_drift * 1e-3:.3f} mV per us")
-            if abs(atest - det) > 0.005:
-                failures.append(f"code 10: ATEST {atest:.4f} V does not follow DET {det:.4f} V")
+            reading_drift = compression.drift(part["time"], part["v(atest)"], FREQUENCY, PERIODS, DRIFT_GAP)
+            print(f"code_10_atest_drift_mv_per_us = {reading_drift * 1e-3:.4f}")
+            if abs(reading_drift) > READING_DRIFT_CEILING:
+                failures.append(f"code 10: ATEST still moves {reading_drift * 1e-3:.3f} mV per us")
+            if not FOLLOWER_OFFSET_V[0] < atest - det < FOLLOWER_OFFSET_V[1]:
+                failures.append(f"code 10: ATEST {atest:.4f} V does not follow DET {det:.4f} V through the buffer")
         elif code == "01":
             if tester_ua < REPLICA_FLOOR_UA:
                 failures.append(f"code 01: {tester_ua:.2f} uA reaches the tester, so the replica is not on the bus")

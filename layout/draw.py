@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import geometry
 
-CELLS = ["lna_core", "bias_mirror", "rail_filter"]
+CELLS = ["lna_core", "bias_mirror", "rail_filter", "test_bus"]
 
 
 def write_stress(name, drawing):

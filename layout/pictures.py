@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["lna_core", "bias_mirror", "rail_filter"]
+CELLS = ["lna_core", "bias_mirror", "rail_filter", "test_bus"]
 WIDTH = 640
 
 # interconnect and device layers only, so that implants and markers do not hide the wiring
