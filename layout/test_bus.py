@@ -18,18 +18,20 @@ NMOS_ATEST = (2.45, 2.78)
 NMOS_DRAIN = (3.3, 3.63)
 NMOS_REP = (5.7, 6.03)
 VSS_TAP = (8.3, 8.71)
+VSS_SPINE = (22.0, 23.5)
 
 # follower in its own well, its n-tap on ATEST below it
 FOLLOWER_WELL = 9.3
 FOLLOWER_TAP = (9.48, 9.89)
 FOLLOWER_BOTTOM = 10.3
 FOLLOWER_DRAIN = (11.0, 11.33)
+FOLLOWER_SOURCE = (24.0, 24.6)
 
 # PMOS row in the VDD well, its n-tap below it
 PMOS_WELL = 27.1
 VDD_TAP = (27.28, 27.69)
 PMOS_BOTTOM = 28.1
-PMOS_ATEST = (29.1, 29.43)
+PMOS_ATEST = (29.1, 29.6)
 PMOS_REP = (32.1, 32.43)
 
 # pull-up's input leg above the PMOS row, under the ring's upper side
@@ -97,9 +99,9 @@ def nmos_row(drawing, anchors):
     drawing.rect("met2", cut_a[0].center().x - 0.165, NMOS_DRAIN[0], cut_b[1].center().x + 0.165, NMOS_DRAIN[1])
     anchors["drain_x"] = (cut_a[1].center().x + cut_b[0].center().x) / 2
 
-    # sources up to the VSS tap
-    for strip in (clamp[1], cut_a[1], cut_b[0]):
-        drawing.rect("met1", strip.left, strip.top, strip.right, VSS_TAP[0] + 0.1)
+    # sources up to the VSS tap, the cut's two on one plate for the follower's current
+    drawing.rect("met1", clamp[1].left, clamp[1].top, clamp[1].right, VSS_TAP[0] + 0.1)
+    drawing.rect("met1", cut_a[1].left, cut_a[1].top, cut_b[0].right, VSS_TAP[0] + 0.1)
 
     # gate bars below the row
     low = NMOS_BOTTOM - 0.75
@@ -131,6 +133,11 @@ def follower(drawing, anchors):
             drawing.rect("met1", strip.left, FOLLOWER_TAP[1] - 0.1, strip.right, strip.bottom)
         else:
             via(drawing, strip.center().x, *FOLLOWER_DRAIN)
+    for strip in strips[0::2]:
+        via(drawing, strip.center().x, *FOLLOWER_SOURCE)
+    sources = strips[0::2]
+    drawing.rect("met2", sources[0].center().x - 0.165, FOLLOWER_SOURCE[0], sources[-1].center().x + 0.165,
+                 FOLLOWER_SOURCE[1])
     drains = strips[1::2]
     drawing.rect("met2", drains[0].center().x - 0.165, FOLLOWER_DRAIN[0], drains[-1].center().x + 0.165,
                  FOLLOWER_DRAIN[1])
@@ -163,6 +170,7 @@ def pmos_row(drawing, anchors):
     top = max(box.top for box in wells)
     drawing.rect("nwell", left, PMOS_WELL, right, top)
     drawing.ntap(left + 0.3, VDD_TAP[0], right - 0.3, VDD_TAP[1])
+    drawing.rect("met1", left + 0.3, VDD_TAP[0] - 0.4, right - 0.3, VDD_TAP[1])
     anchors["vdd_tap_right"] = right - 0.3
 
     # replica: REP outer, ATEST inner
@@ -177,6 +185,11 @@ def pmos_row(drawing, anchors):
         else:
             via(drawing, strip.center().x, *PMOS_ATEST)
     drawing.rect("met2", ATEST_COLUMN[0], PMOS_ATEST[0], pull_strips[-2].center().x + 0.165, PMOS_ATEST[1])
+
+    # the pull-up's current straight down to the follower's sources
+    for index in (3, 7, 11):
+        x = pull_strips[index].center().x
+        drawing.rect("met2", x - 0.25, FOLLOWER_SOURCE[0], x + 0.25, PMOS_ATEST[1])
 
     # diode and off switch: sources to VDD, drains up to the pull-up's gate bar on met2
     gate_low, gate_high = pull_pads[0].bottom, pull_pads[0].top + 0.12
@@ -248,6 +261,7 @@ def ring(drawing, anchors):
     top = SWITCH_BOTTOM + 2.0 + 0.6 + RING + INSET
     drawing.ptap_ring(INSET, INSET, WIDTH - INSET, top - INSET)
     drawing.ptap(INSET + RING, VSS_TAP[0], WIDTH - INSET - RING, VSS_TAP[1])
+    drawing.rect("met1", VSS_SPINE[0], INSET, VSS_SPINE[1], VSS_TAP[1])
     source = anchors["switch_source"]
     drawing.rect("met1", source.left, source.top, source.right, top - INSET - RING + 0.1)
     anchors["top"] = top
@@ -277,8 +291,8 @@ def pins(drawing, anchors):
     via(drawing, x, gate.bottom, gate.top)
     drawing.rect("met2", x - 0.165, 0, x + 0.165, gate.top)
     drawing.pin("met2", "EN_DET", x - 0.165, 0, x + 0.165, 0.6)
-    drawing.cuts("met1", "met2", 14.0, INSET, 15.5, INSET + RING)
-    drawing.pin("met2", "VSS", 14.0, 0, 15.5, 1.0)
+    drawing.cuts("met1", "met2", VSS_SPINE[0], INSET, VSS_SPINE[1], 1.5)
+    drawing.pin("met2", "VSS", VSS_SPINE[0], 0, VSS_SPINE[1], 1.5)
 
     # upper edge: EN_REP_B off the replica's bar
     gate = anchors["en_rep_b"]
@@ -289,7 +303,6 @@ def pins(drawing, anchors):
 
     # right edge: VDD off its tap
     x = anchors["vdd_tap_right"]
-    drawing.rect("met1", x - 0.5, VDD_TAP[0], x, VDD_TAP[1])
-    drawing.cuts("met1", "met2", x - 0.5, VDD_TAP[0], x, VDD_TAP[1])
-    drawing.rect("met2", x - 0.5, VDD_TAP[0] - 0.3, WIDTH, VDD_TAP[0] + 0.7)
-    drawing.pin("met2", "VDD", WIDTH - 1.0, VDD_TAP[0] - 0.3, WIDTH, VDD_TAP[0] + 0.7)
+    drawing.cuts("met1", "met2", x - 3.0, VDD_TAP[0] - 0.4, x, VDD_TAP[1])
+    drawing.rect("met2", x - 3.0, VDD_TAP[0] - 0.4, WIDTH, VDD_TAP[0] + 0.6)
+    drawing.pin("met2", "VDD", WIDTH - 1.0, VDD_TAP[0] - 0.4, WIDTH, VDD_TAP[0] + 0.6)
