@@ -11,16 +11,18 @@ tester bench: the detector read through a 150 pF tester line, after codes 01 and
 
 * tester procedure
 * code 01 from 0.1 us with the 0.9 V hold closed 20 ns after its edge and opened 5 ns before
-* the next, code 11 for 0.2 us, then code 10. ATEST is read with the tone off after
-* detector_wait, and again tone_wait after the tone starts.
+* the next, code 11 for 0.2 us, then code 10. The replica's current is read over the last
+* 20 ns of the hold, and ATEST with the tone off after detector_wait and again tone_wait
+* after the tone starts.
 .param line = 150p
 .param code_01 = 0.1u
-.param code_11 = 0.4u
-.param code_10 = 0.6u
+.param code_11 = 0.7u
+.param code_10 = 0.9u
 .param detector_wait = 2u
 .param tone_wait = 0.2u
 .param tone_start = {code_10 + detector_wait}
 .param stop = {tone_start + tone_wait}
+.csparam code_11 = {code_11}
 .csparam tone_start = {tone_start}
 .csparam stop = {stop}
 .csparam emf_peak = {emf_peak}
@@ -56,7 +58,7 @@ Vdetforce detforce 0 0
 Rdetforce detforce xdut.det 1e15
 
 .control
-save v(out) v(atest) v(xdut.det) v(xdut.xdetector.gate) i(vdetforce)
+save v(out) v(atest) v(xdut.det) v(xdut.xdetector.gate) i(vdetforce) i(vhold)
 
 * coupling to the gate and true gain
 ac lin 1 2.44e9 2.44e9
@@ -69,6 +71,8 @@ print coupling gain_true_db
 * tester sequence
 tran 2n $&stop 0 2n
 rusage time tranpoints
+let hold_from = code_11 - 25n
+let hold_to = code_11 - 5n
 let quiet_from = tone_start - 20n
 let tone_from = stop - 20/2.44e9
 let gate_bias = -1
@@ -77,6 +81,9 @@ let atest_quiet = -1
 let atest_tone = -1
 let det_quiet = -1
 let det_tone = -1
+let hold_current = 0
+meas tran hold_current avg i(vhold) from=$&hold_from to=$&hold_to
+let replica_ua = -1e6*hold_current
 meas tran gate_bias find v(xdut.xdetector.gate) at=0
 meas tran det_start find v(xdut.det) at=0
 meas tran atest_quiet avg v(atest) from=$&quiet_from to=$&tone_start
@@ -87,7 +94,7 @@ let atest_shift_mv = (atest_tone - atest_quiet)*1e3
 let det_shift_mv = (det_tone - det_quiet)*1e3
 let available_peak = emf_peak/2
 let readings = (atest_quiet gt 0)*(atest_tone gt 0)*(det_start gt 0)
-print atest_quiet atest_tone atest_shift_mv det_shift_mv
+print replica_ua atest_quiet atest_tone atest_shift_mv det_shift_mv
 set available_peak = "$&available_peak"
 set readings = "$&readings"
 
