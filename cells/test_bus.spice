@@ -8,9 +8,9 @@ XREP_N ATEST EN_REP REP VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74
 XREP_P ATEST EN_REP_B REP VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * detector buffer
-* A PMOS follower in a well of its own on ATEST, so that its gain is near one. DET sits near
-* 50 mV, and a standard pfet would put ATEST near 1.2 V at ss_cold, too close to 1.62 V for
-* the pull-up, so the follower is low-threshold.
+* A PMOS follower in a well of its own on ATEST, so that its gain is near one. DET sits at
+* 50 to 100 mV, and a standard pfet would put ATEST near 1.2 V at ss_cold, too close to
+* 1.62 V for the pull-up, so the follower is low-threshold.
 * 1 um keeps its output conductance near 1 % of its gm, and 300 um gives 3 to 5 mS at the
 * pull-up's current, a 30 to 50 ns time constant on a 150 pF line
 XFOLLOW FOLLOW_DRAIN DET ATEST ATEST sky130_fd_pr__pfet_01v8_lvt W=300 L=1 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.38
@@ -23,9 +23,9 @@ XCUT FOLLOW_DRAIN EN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16
 * pull-up in code 10 only
 * A mirror of its own rather than one from PB, so that switching it does not kick the
 * reference, and off outside code 10 by its gate alone, so that nothing low-threshold
-* leaks into the replica's current at ATEST. Twelve 10/0.35 fingers off one give 300 uA at
-* ss_cold to 720 uA at ff_cold, which slews a 150 pF line up from the clamp in about 0.5 us,
-* and 0.35 um keeps its output conductance to under 1.5 % of the follower's gm.
+* leaks into the replica's current at ATEST. Twelve 10/0.35 fingers off one give 280 uA at
+* ss_cold to 660 uA at ff_cold, which slews a 150 pF line up from the clamp in about 0.5 us,
+* and at 0.35 um its output conductance costs about 2 % of the follower's gain.
 XPULL ATEST PULL_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.35 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 XPULL_DIODE PULL_GATE PULL_GATE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 40 squares set the mirror's input near 40 uA at tt

@@ -109,7 +109,6 @@ def nmos_row(drawing, anchors):
     anchors["en_rep"] = bar(drawing, rep_a_pads + rep_b_pads, low, high)
     anchors["en_clamp"] = bar(drawing, clamp_pads, low, high, clamp_pads[0].left - 0.1, clamp_pads[0].right + 0.1)
     anchors["en_det_low"] = bar(drawing, cut_a_pads + cut_b_pads, low, high)
-    anchors["nmos_right"] = cut_b[1].right
 
 
 def follower(drawing, anchors):
@@ -151,10 +150,7 @@ def follower(drawing, anchors):
     drawing.rect("met1", ATEST_COLUMN[0], FOLLOWER_TAP[0] - 0.045, sides[0] + 0.41, FOLLOWER_TAP[1] + 0.6)
 
     # DET over the gate pads, out to the left edge
-    det = bar(drawing, pads, pads[0].bottom, pads[0].top + 0.12)
-    anchors["det"] = det
-    anchors["follower_well"] = well
-    anchors["follower_diff"] = diff
+    anchors["det"] = bar(drawing, pads, pads[0].bottom, pads[0].top + 0.12)
 
 
 def pmos_row(drawing, anchors):
@@ -164,7 +160,8 @@ def pmos_row(drawing, anchors):
     diode_instance, diode, diode_pads = place(drawing, "bus_pullup_diode", LEFT + 13.2, PMOS_BOTTOM)
     off_instance, off, off_pads = place(drawing, "bus_pullup_off", LEFT + 15.6, PMOS_BOTTOM)
 
-    wells = [instance.dbbox_per_layer(drawing.layer("nwell")) for instance in (rep_instance, pull, diode_instance, off_instance)]
+    instances = (rep_instance, pull, diode_instance, off_instance)
+    wells = [instance.dbbox_per_layer(drawing.layer("nwell")) for instance in instances]
     left = min(box.left for box in wells)
     right = max(box.right for box in wells)
     top = max(box.top for box in wells)
@@ -210,7 +207,6 @@ def pmos_row(drawing, anchors):
     anchors["en_rep_b"] = bar(drawing, rep_pads, rep_pads[0].bottom, rep_pads[0].top + 0.12)
     pad = off_pads[0]
     anchors["en_det_high"] = drawing.rect("met1", pad.left - 0.9, pad.bottom, pad.right, pad.top + 0.35)
-    anchors["pmos_well"] = (left, PMOS_WELL, right, top)
 
 
 def pullup_leg(drawing, anchors):
@@ -280,17 +276,12 @@ def pins(drawing, anchors):
     drawing.pin("met2", "DET", 0, det.bottom, 1.0, det.top)
 
     # lower edge: the NMOS row's gates and VSS on the ring
-    for name in ("EN_REP", "EN_CLAMP"):
-        gate = anchors[name.lower()]
+    for name, key in (("EN_REP", "en_rep"), ("EN_CLAMP", "en_clamp"), ("EN_DET", "en_det_low")):
+        gate = anchors[key]
         x = gate.center().x
         via(drawing, x, gate.bottom, gate.top)
         drawing.rect("met2", x - 0.165, 0, x + 0.165, gate.top)
         drawing.pin("met2", name, x - 0.165, 0, x + 0.165, 0.6)
-    gate = anchors["en_det_low"]
-    x = gate.center().x
-    via(drawing, x, gate.bottom, gate.top)
-    drawing.rect("met2", x - 0.165, 0, x + 0.165, gate.top)
-    drawing.pin("met2", "EN_DET", x - 0.165, 0, x + 0.165, 0.6)
     drawing.cuts("met1", "met2", VSS_SPINE[0], INSET, VSS_SPINE[1], 1.5)
     drawing.pin("met2", "VSS", VSS_SPINE[0], 0, VSS_SPINE[1], 1.5)
 
