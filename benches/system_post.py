@@ -31,7 +31,7 @@ BIAS_DRIFT_CEILING = 0.03e6
 READING_DRIFT_CEILING = 5e-3 * 1e6
 
 # in code 10 ATEST reads DET through the test bus's follower, one low-threshold PMOS
-# source-gate voltage above it (0.67 to 0.81 V over the corners)
+# source-gate voltage above it (0.67 to 0.82 V over the corners)
 FOLLOWER_OFFSET_V = (0.5, 1.0)
 
 
