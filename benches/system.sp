@@ -5,9 +5,8 @@ system bench: whole circuit from the supply ramp, 2.44 GHz tone, every TEST code
 .param emf_peak = 6.325e-3
 
 * supply ramp, then TEST = 00 until 2.2 us after the ramp, past the 2 us start-up limit,
-* then 01 and 11 for 0.12 us each and 10 for 0.4 us. Code 10 is entered from the
-* clamped code 11 and gets longer, because DET recovers from sharing its charge with the
-* tester's line for 0.2 to 0.3 us at the slow corners.
+* then 01 and 11 for 0.12 us each and 10 for 0.4 us, entered from the clamped code 11.
+* The tester deck reads the same codes through a 150 pF line with the datasheet's waits.
 Vsupply source 0 pwl(0 0 0.2u {vdd})
 Xfeed source vdd supply_feed
 Vtest1 drive1 0 pwl(0 0 2.52u 0 2.521u {vdd})

@@ -33,6 +33,12 @@ XRPULL PULL_GATE PULL_LOW VSS sky130_fd_pr__res_high_po w=0.35 l=14
 XPULL_ON PULL_LOW EN_DET VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPULL_OFF PULL_GATE EN_DET VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* REP held up while the bus is off, so that the replica conducts in every code. Switched
+* off and on, its channels took up and gave back charge into VBG and VB2 at each code 01,
+* which moved M1's current by 1.3 % per us while the replica was read. A minimum device
+* holds REP near 0.8 V, well above what the replica's cascode needs.
+XHOLD VDD EN_REP_B REP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ATEST clamp while nothing reads out
 XCLAMP ATEST EN_CLAMP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

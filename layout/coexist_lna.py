@@ -48,7 +48,7 @@ VERTICAL = {"ATEST": 177.0, "DET": 172.0, "ON": 171.5, "ON_B": 172.5, "VBD": 174
 # horizontal tracks (met3)
 BOTTOM_TRACKS = {"LOW": 2.0, "LOW_B": 3.0, "EN_REP": 4.0, "VBG": 5.0, "EN_CLAMP": 5.0, "EN_DET": 6.0, "BUS_VSS": 7.75}
 TRUNKS = {"VDD": 79.5, "VSS": 84.0}
-LOWER_TRACKS = {"DET": 52.63, "EN_REP_B": 56.0}
+LOWER_TRACKS = {"DET": 52.63, "EN_REP_B": 57.5}
 UPPER_TRACKS = {"VBD": 132.0, "PB": 134.0, "ON": 136.0, "ON_B": 137.0, "VB2": 138.5}
 TOP_TRACK = 198.5
 POWER_WIDTH = 2.0
@@ -415,3 +415,7 @@ def decoder_lines(macro, core, bus, mirror, reference, decoder, **others):
     layer, source = decoder.stub(macro, "EN_REP_B", reach=x - decoder.box.right)
     end, sink = bus.stub(macro, "EN_REP_B", reach=y - bus.box.top)
     macro.route([source, (x, y), sink], layer, end)
+
+
+if __name__ == "__main__":
+    main()

@@ -34,9 +34,15 @@ PMOS_BOTTOM = 28.1
 PMOS_ATEST = (29.1, 29.6)
 PMOS_REP = (32.1, 32.43)
 
-# pull-up's input leg above the PMOS row, under the ring's upper side
+# pull-up's input leg above the PMOS row
 RESISTOR_Y = 40.0
 SWITCH_BOTTOM = 39.6
+
+# replica's hold above the input leg, under the ring's upper side; VDD comes to it on met4
+HOLD_X = 7.0
+HOLD_BOTTOM = 43.7
+HOLD_LINK = (44.3, 44.8)
+VDD_RISER = (28.8, 29.6)
 
 
 def draw(drawing):
@@ -45,6 +51,7 @@ def draw(drawing):
     follower(drawing, anchors)
     pmos_row(drawing, anchors)
     pullup_leg(drawing, anchors)
+    replica_hold(drawing, anchors)
     columns(drawing, anchors)
     ring(drawing, anchors)
     pins(drawing, anchors)
@@ -229,13 +236,39 @@ def pullup_leg(drawing, anchors):
     anchors["switch_pad"] = switch_pads[0]
 
 
+def replica_hold(drawing, anchors):
+    """The NMOS that holds REP up from VDD while the bus is off: source to the REP column, drain to VDD's riser."""
+    _, strips, pads = place(drawing, "bus_switch", HOLD_X, HOLD_BOTTOM)
+    source, drain = strips
+    pad = pads[0]
+
+    # gate pad across to the EN_REP_B column
+    x = anchors["en_rep_b"].center().x
+    drawing.rect("met1", x - 0.25, pad.top - 0.36, pad.right, pad.top)
+    via(drawing, x, pad.top - 0.36, pad.top)
+
+    # source to the REP column, which reaches up from the PMOS row
+    drawing.rect("met1", REP_COLUMN[0], HOLD_LINK[0], source.right, HOLD_LINK[1])
+    drawing.stack("met1", "met3", REP_COLUMN[0], HOLD_LINK[0], REP_COLUMN[1], HOLD_LINK[1])
+
+    # drain to a met4 riser from VDD's strap at the right edge
+    left = drain.left
+    drawing.rect("met1", left, HOLD_LINK[0] - 0.3, left + 1.6, HOLD_LINK[1])
+    drawing.stack("met1", "met4", left + 0.8, HOLD_LINK[0] - 0.3, left + 1.6, HOLD_LINK[1])
+    drawing.rect("met4", left + 0.8, HOLD_LINK[0] - 0.3, VDD_RISER[1], HOLD_LINK[1])
+    drawing.rect("met4", VDD_RISER[0], VDD_TAP[0] - 0.4, VDD_RISER[1], HOLD_LINK[1])
+    drawing.stack("met2", "met4", VDD_RISER[0], VDD_TAP[0] - 0.4, VDD_RISER[1], VDD_TAP[0] + 0.6)
+
+
 def columns(drawing, anchors):
     """The met3 columns: REP and ATEST at the left edge, EN_DET from the NMOS row to the off switch and the input switch."""
-    for column, tracks in ((REP_COLUMN, (NMOS_REP, PMOS_REP)), (ATEST_COLUMN, (NMOS_ATEST, FOLLOWER_TAP, PMOS_ATEST))):
+    for column, tracks in ((REP_COLUMN, (NMOS_REP, PMOS_REP, HOLD_LINK)), (ATEST_COLUMN, (NMOS_ATEST, FOLLOWER_TAP, PMOS_ATEST))):
         low = min(track[0] for track in tracks) - 0.1
         high = max(track[1] for track in tracks) + 0.1
         drawing.rect("met3", column[0], low, column[1], high)
         for track in tracks:
+            if track is HOLD_LINK:
+                continue
             lower = "met1" if track is FOLLOWER_TAP else "met2"
             middle = (track[0] + track[1]) / 2
             drawing.stack(lower, "met3", column[0], middle - 0.25, column[1], middle + 0.25)
@@ -254,7 +287,7 @@ def columns(drawing, anchors):
 
 def ring(drawing, anchors):
     """The p-tap ring round the cell, the VSS tap above the NMOS row, and the input switch's source up to it."""
-    top = SWITCH_BOTTOM + 2.0 + 0.6 + RING + INSET
+    top = HOLD_BOTTOM + 2.0 + 0.6 + RING + INSET
     drawing.ptap_ring(INSET, INSET, WIDTH - INSET, top - INSET)
     drawing.ptap(INSET + RING, VSS_TAP[0], WIDTH - INSET - RING, VSS_TAP[1])
     drawing.rect("met1", VSS_SPINE[0], INSET, VSS_SPINE[1], VSS_TAP[1])
