@@ -33,19 +33,19 @@ Block diagram
      - drawn
    * - bias_ref
      - beta multiplier with a res_high_po resistor, start-up leg, PB decoupled to VDD, power-down switches
-     - schematic
+     - drawn
    * - bias_mirror
      - PMOS outputs from PB, cascoded diode replica of one M1 finger, VB2 and detector bias, a start-up sense that compares VB2 with a tracking copy of the replica's cascode and drives the boost and bypass, power-down clamps, MIM decoupling
      - drawn
    * - rail_filter
-     - res_generic_po series resistor and 70 cap_mim_m3_1 units
+     - res_generic_po series resistor, 16 stacked units of cap_mim_m3_2 over cap_mim_m3_1, and nfet_01v8 gate capacitance beneath them
      - drawn
    * - detector
      - square-law NMOS rectifier AC-coupled from OUT, biased from VBD, with an RC hold
-     - schematic
+     - drawn
    * - test_bus
-     - a low-threshold transmission gate from REP and an NMOS switch from DET to ATEST, and an ATEST clamp to VSS
-     - schematic
+     - a low-threshold transmission gate from REP to ATEST, an NMOS that holds REP up from VDD while the bus is off, a low-threshold PMOS follower from DET onto ATEST in a well of its own with its drain cut and its own pull-up mirror off outside code 10, and an ATEST clamp to VSS
+     - drawn
    * - test_decoder
      - static decode of EN, LOW_GAIN and TEST[1:0], synthesised from SystemVerilog and routed on sky130_fd_sc_hd
      - routed netlist
@@ -162,9 +162,37 @@ When EN rises the clamps release and the start-up leg restarts the reference. Wh
 Test bus use
 ============
 
+In code 01 the replica M1R, with its cascode M2R, carries a tenth of M1's drain current out through ATEST, which the tester holds at 0.9 V. In code 10 a PMOS follower drives ATEST from DET, about 0.7 V above it, and the tester reads ATEST with a voltmeter. The follower's drain is cut and its pull-up is off outside code 10, so in code 01 it draws nothing from the tester's hold. While no code reads the replica, an NMOS holds REP up from VDD, so that the replica carries its current in every code and switching it onto the bus does not move the charge of its channels into VBG and VB2 (note on the replica's hold on the test bus). In codes 00 and 11 and in power-down ATEST is clamped to VSS. The buffer draws 0.3 to 0.7 mA in code 10.
+
 ATEST must be held at 0 V by the tester while VDD is down. The replica's transmission gate has a PMOS whose gate is low while VDD is still low, so a tester that drives ATEST during the ramp would push current into the chip.
 
-In code 01 the tester holds ATEST at 0.9 V and reads its current, a tenth of M1's drain current. The hold should be closed after the code is written and opened before the next code, because the clamp of codes 00 and 11 would otherwise draw current from it. In code 10 ATEST is read by a voltmeter. Code 10 should be entered from code 00 or 11, in which ATEST is clamped to VSS, and the reading taken 0.4 us or more after the code edge. The whole-circuit bench models the tester's line as 2 pF, which shares DET's charge, and at that time DET reads within 0.2 mV of its code-00 value at every corner (system bench of the CI run of ae7ac8b, extracted), far inside the 0.87 mV that moves the detector's gain estimate by 1 dB at -40 dBm. A larger line capacitance needs a longer wait, because DET then recovers into the 1 pF hold capacitor and the line together.
+The detector's gain estimate is read in the following order, which the tester bench runs on a 150 pF line at every corner.
+
+.. list-table:: Tester procedure
+   :header-rows: 1
+
+   * - Step
+     - Code
+     - Tester
+     - Time
+   * - 1
+     - 01
+     - close the 0.9 V hold after the code is written, read the current at least 0.5 us after the hold closes, open the hold before the next code
+     - 0.6 us
+   * - 2
+     - 11
+     - let ATEST go, the IP clamps it to VSS
+     - 0.2 us or more
+   * - 3
+     - 10
+     - read ATEST with the RF input quiet, at least 2 us after the code edge
+     - 2 us or more
+   * - 4
+     - 10
+     - apply the -40 dBm tone and read ATEST again at least 0.2 us later; the difference is the detector's shift
+     - 0.2 us or more
+
+The current read in step 1 settles slowly, because the follower's gate capacitance couples DET to ATEST when the hold closes (3.4 % high after 0.1 us of hold at tt, note on the detector buffer). With these times the gain estimate holds within 1 dB on a line of up to about 230 pF at ss_hot, the worst corner (tester bench with the line swept, note on the detector buffer). A longer line needs longer waits in proportion. The error on a 150 pF line at each corner is listed under Key parameters (row tester_gain_error).
 
 Operating conditions
 ====================
@@ -273,29 +301,65 @@ The test decoder is rtl/test_decoder.sv, synthesised, placed and routed by the P
 Layout
 ======
 
-lna_core, bias_mirror and rail_filter are drawn by layout/draw.py from Magic's device generators (``make layout``). Each is clean in the PDK's KLayout deck and in Magic's full DRC, matches its schematic in netgen, and is simulated from its capacitance-only extraction in every bench. The areas are listed under Key parameters (table Drawn cells).
+Every analog cell is drawn by layout/draw.py from Magic's device generators (``make layout``). Each is clean in the PDK's KLayout deck and in Magic's full DRC, matches its schematic in netgen, and is simulated from its capacitance-only extraction in every bench. Every port of a cell is a pin shape with its label at the cell's edge. The areas are listed under Key parameters (table Drawn cells).
 
 .. list-table:: Drawn cells
    :header-rows: 1
 
    * - Cell
-     - Size
      - Contents
    * - lna_core
-     - 111.40 um by 67.46 um
-     - M1's 20 fingers and M1R's 2 in one 24-finger row with a dummy at each end and M1R at the centre, every gate contacted at both ends through bars of 58 contacts; above it M2R at the centre of the cascode row, flanked by devices of 17 and 18 fingers that hold the fixed, switched output and steering groups, every cascode gate contacted at both ends; the two gate-line switches and their MIM capacitors, Rload, Rgb, one Cdc unit over a tapped li shield, three VB2 MIM units, a VSS bus beside the rows, every port a pin at the cell's edge
+     - M1's 20 fingers and M1R's 2 in one 24-finger row with a dummy at each end and M1R at the centre, every gate contacted at both ends through bars of 58 contacts; above it M2R at the centre of the cascode row, flanked by devices of 17 and 18 fingers that hold the fixed, switched output and steering groups, every cascode gate contacted at both ends; the two gate-line switches and their MIM capacitors, Rload, Rgb, one Cdc unit over a tapped li shield, three VB2 MIM units, a VSS bus beside the rows
+   * - bias_ref
+     - the beta multiplier's 1:4 pair in one 13-finger common-centroid row with MA at the centre and a dummy beside every device, the PMOS mirror in one 11-finger row with dummies, RS and RK side by side, the start-up leg and power-down switches, all under PB's one MIM unit
    * - bias_mirror
-     - 97.12 um by 54.21 um
-     - the PMOS fingers in one common-centroid row (replica, cascode diode, detector), MDR, MCR, MDC and the sense's two MCR copies each the centre finger of a row of nine with four shared-diffusion dummies a side, the start-up bypass and boost, the power-down clamps, seven MIM units, every port a pin at the cell's edge
+     - the PMOS fingers in one common-centroid row (replica, cascode diode, detector), MDR, MCR, MDC and the sense's two MCR copies each the centre finger of a row of nine with four shared-diffusion dummies a side, the start-up bypass and boost, the power-down clamps, seven MIM units
    * - rail_filter
-     - 235.11 um by 347.19 um
-     - res_generic_po resistor and 70 MIM units of 30 um at a 33 um pitch
+     - 16 stacked capacitor units of 27 um (cap_mim_m3_2 over cap_mim_m3_1, drawn from raw layers, VSS on met3 and met5, VDDF on met4), 221 nfet_01v8 gate fingers of 10 um by 4 um beneath them with gates on VDDF, the res_generic_po resistor in the bottom row
+   * - detector
+     - the coupling capacitor at the IN edge, the detector device beside a p-tap strip, RBIAS and RHOLD as segments under the hold capacitor
+   * - test_bus
+     - the replica's switches, the ATEST clamp and the follower's cut in one NMOS row, the follower in its own well on ATEST, the VDD-well PMOS row with the pull-up, the pull-up's input leg and the REP hold above, all inside a p-tap ring
 
-The kit's transistor cards carry BSIM4's stress (length of diffusion) model, which no extracted netlist switches on, because the extraction writes no sa or sb. Every device that a current ratio depends on therefore has the surroundings of its partner: the replica diode MDR and the cascodes MCR and MDC are fingers inside rows with dummies, like M1's and M2's rows. layout/draw.py writes the drawn sa and sb of M1's 20 fingers, M1R's 2 and the mirror's replica, cascode and sense devices into build/layout/stress.spice, and the stress bench sets them beside the same devices with no stress. M1's current moves by the figure listed under Key parameters (row stress). A lone MDR finger, with 0.29 um of diffusion each side, gives +44 % to +59 % on the same bench (note on the stress of the mirror's replica devices).
+The kit's transistor cards carry BSIM4's stress (length of diffusion) model, which no extracted netlist switches on, because the extraction writes no sa or sb. Every device that a current ratio depends on therefore has the surroundings of its partner: the replica diode MDR and the cascodes MCR and MDC are fingers inside rows with dummies, like M1's and M2's rows, and the reference's pair and mirror have a dummy beside every device. layout/draw.py writes the drawn sa and sb of M1's 20 fingers, M1R's 2, the mirror's replica, cascode and sense devices and the reference's pair and mirror into build/layout/stress.spice, and the stress bench sets them beside the same devices with no stress, with the mirror fed from the reference. M1's current moves by the figure listed under Key parameters (row stress). A lone MDR finger, with 0.29 um of diffusion each side, gives +44 % to +59 % on the same bench (note on the stress of the mirror's replica devices).
+
+The macro
+---------
+
+layout/coexist_lna.py assembles the macro from the drawn cells and the flow's routed decoder GDS (``make macro``), 239 um by 202 um. The core sits in the lower left with RFIN and OUT straight below it at the lower edge, the rail filter above it, and the detector beside the core's OUT with its coupling plate on OUT's strap. A spine of vertical straps between them and the blocks on the right carries VDDF, VB2, REP, VBG and VSS. The mirror is in the upper right, the reference and the decoder between it and the detector and test bus. Horizontal straps run on met3 and vertical ones on met2, with VDD and VSS trunks between the core and the filter. The decoder's met3 pins are reached by straps drawn over them, because the flow's own labels name no nets in Magic's extraction, and its met5 supply straps are carried out past its edge and down to the trunks. Every port of coexist_lna is a pin shape with its label at the macro's edge.
+
+.. list-table:: Macro pins
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+   * - RFIN, OUT
+     - lower
+     - met4
+   * - ATEST
+     - lower
+     - met2
+   * - VDD, VSS
+     - left, 2 um wide
+     - met3
+   * - TEST0, TEST1, EN, LOW_GAIN
+     - right
+     - met3
+
+Magic writes the macro's LEF from its GDS (build/lef/coexist_lna.lef), with every shape but the pins as an obstruction. signoff/coexist_lna.toml checks the macro's DRC, its LVS against cells/coexist_lna.spice with the routed decoder's netlist written without wire capacitance, its extraction and its LEF, and simulates the gain row on the extracted macro at every corner.
+
+.. figure:: layout_coexist_lna.png
+
+   coexist_lna, from build/gds/coexist_lna.gds (``make pictures``).
 
 .. figure:: layout_lna_core.png
 
    lna_core, from build/gds/lna_core.gds (``make pictures``).
+
+.. figure:: layout_bias_ref.png
+
+   bias_ref, from build/gds/bias_ref.gds (``make pictures``).
 
 .. figure:: layout_bias_mirror.png
 
@@ -305,10 +369,18 @@ The kit's transistor cards carry BSIM4's stress (length of diffusion) model, whi
 
    rail_filter, from build/gds/rail_filter.gds (``make pictures``).
 
+.. figure:: layout_detector.png
+
+   detector, from build/gds/detector.gds (``make pictures``).
+
+.. figure:: layout_test_bus.png
+
+   test_bus, from build/gds/test_bus.gds (``make pictures``).
+
 Sign-off
 ========
 
-The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows (start-up on the fast ramp and its peak over ramps, restart and supply dips, SENSE at rest and through LOW_GAIN edges, power-down current against the limit and the design's budget, wake-up to a ready amplifier and of M1's current, and its peak, the modes bench, the gain step and the low-gain rows, the stress of the drawn ratio devices, the noise pad, the stability bias, the whole-circuit checks, the two loops and the fitted model's own figures). signoff/startup_sf.toml runs the startup bench at sf, 85 C and 1.62 V with high resistors and capacitors, where a supply dip overshot with the earlier start-up sense and no CI corner showed it. lna_core.toml, bias_mirror.toml and rail_filter.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone.
+The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows (start-up on the fast ramp and its peak over ramps, restart and supply dips, SENSE at rest and through LOW_GAIN edges, power-down current against the limit and the design's budget, wake-up to a ready amplifier and of M1's current, and its peak, the modes bench, the gain step and the low-gain rows, the stress of the drawn ratio devices, the noise pad, the stability bias, the whole-circuit checks, the two loops and the fitted model's own figures). signoff/startup_sf.toml runs the startup bench at sf, 85 C and 1.62 V with high resistors and capacitors, where a supply dip overshot with the earlier start-up sense and no CI corner showed it. lna_core.toml, bias_ref.toml, bias_mirror.toml, rail_filter.toml, detector.toml and test_bus.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone, and coexist_lna.toml holds the macro's DRC, LVS, extraction, LEF and gain.
 
 .. list-table:: Sign-off on a clean clone of commit 9b64c9e
    :header-rows: 1

@@ -253,12 +253,12 @@ The drawn design was read again at its waveforms, operating points, drawn cells 
      - The drawn cells had labels but no pin shapes, and bias_mirror's pins sat 7 to 23 um inside under a met3 sheet.
      - moderate
      - Every port of every drawn cell is a pin shape with its label on a routing layer at the cell's edge.
-     - Each drawn cell's LVS in its analog configuration. The top level that reaches the pins is not drawn yet, so its LVS does not exist.
+     - Each drawn cell's LVS in its analog configuration, and the macro's LVS and LEF in signoff/coexist_lna.toml, whose straps reach every pin from outside its cell.
    * - R24
      - The rail filter spends 0.082 mm2 on single-layer MIM.
      - moderate
-     - Not built yet. The stacked capacitance (cap_mim_m3_2 over each unit and MOS capacitance beneath) comes with the drawn macro.
-     - Not covered yet.
+     - 16 units of cap_mim_m3_2 over cap_mim_m3_1 with nfet_01v8 gate capacitance beneath them hold the same RC in about a sixth of the single-layer array's area (note on the stacked rail filter). The areas are in the datasheet's table Drawn cells.
+     - The rejection row at every corner and rail_filter.toml's row, and the macro's area from the lvs check of signoff/coexist_lna.toml.
    * - R25
      - The model fails outside its fitted points (large signals, supply coupling above 200 MHz, RFIN's DC block, the whole supply current), and a user has no pin order, parameter file or valid default set.
      - moderate
@@ -287,8 +287,8 @@ The drawn design was read again at its waveforms, operating points, drawn cells 
    * - R30
      - Once bias_ref, detector and test_bus are drawn, their SPICE is no longer simulated, so faults patched into it change nothing.
      - moderate
-     - Not built yet, since those cells are not drawn. Their faults are still patches to their SPICE, which every bench simulates.
-     - The faults check of signoff/lna.toml, which catches every planted fault of bias_ref today.
+     - Every planted fault of bias_ref is a patch to its layout script (the kick device's drain via left out, the pull-up gates drawn to VSS, RS generated ten times too long) with a build step that redraws the cell.
+     - The faults check of signoff/lna.toml, in which each of them fails its row at every corner.
    * - R31
      - The whole-circuit bench already took about 105 s of CPU at one corner, and power-down and wake-up would add 3 to 4 us at the tone's step.
      - moderate
@@ -322,8 +322,8 @@ The design with power-down was read again at its supply dips, EN glitches and wa
    * - R34
      - The detector's read-out held on a 2 pF tester line only, and a 100 pF line moved DET by about 100 mV against a 3.35 mV shift.
      - serious
-     - Not built yet. DET is to be buffered onto ATEST in code 10 and read through a 150 pF line in a deck of its own.
-     - Not covered yet.
+     - DET is buffered onto ATEST in code 10 by a PMOS follower, and the datasheet gives the tester's procedure and the largest line.
+     - The tester_gain_error row on a 150 pF line at every corner, from the tester bench.
    * - R35
      - The design leaks 1.5 to 7.6 nA in power-down, so a fault that adds 0.38 to 1.19 uA failed the 1 uA limit at ff_cold alone.
      - moderate
@@ -337,8 +337,8 @@ The design with power-down was read again at its supply dips, EN glitches and wa
    * - R37
      - rail_filter has labels but no pin shapes.
      - moderate
-     - Not built yet. Pin shapes come with the stacked rail filter.
-     - Not covered yet.
+     - VDD, VDDF and VSS are pin shapes at least 2 um long at the stacked filter's edge.
+     - rail_filter.toml's LVS and the macro's LVS and LEF.
    * - R38
      - M2's gates were contacted at one end, about 32 ohm in series with VB2's RF ground.
      - moderate
@@ -363,7 +363,7 @@ The design with power-down was read again at its supply dips, EN glitches and wa
      - Figures disagreed between documents, and many sizes had no reason beside the device.
      - moderate
      - Each figure is stated once, in the page that its run writes, and every size of the cells touched by the gain step has its reason beside it.
-     - The documents. The cells not yet drawn keep their sizes' reasons as they are.
+     - The documents. Every device of bias_ref, the detector and the test bus has its size's reason beside it.
    * - R43
      - A brown-out sense on VB2 against REPLICA_GATE plus a gate-source voltage stays high in normal operation, and one on REPLICA_DRAIN is crossed by a LOW_GAIN edge's droop of VB2.
      - serious
@@ -382,13 +382,13 @@ The design with power-down was read again at its supply dips, EN glitches and wa
    * - R46
      - Discharging the tester line before code 10 cannot hold the detector reading, since DET recharges the line through about 11 kohm.
      - serious
-     - Not built yet. DET is to be buffered onto ATEST in code 10.
-     - Not covered yet.
+     - DET is buffered onto ATEST in code 10, so the line is driven by the follower and not by DET's hold.
+     - The tester_gain_error row at every corner.
    * - R47
      - A follower on ATEST sized for the line would sink more than the replica's current in code 01.
      - serious
-     - Not built yet. The follower's drain is to be cut by a switch that conducts in code 10 only.
-     - Not covered yet.
+     - The follower's drain is cut by an NMOS that conducts in code 10 only, its well is tied to its source, its pull-up is a mirror of its own that is off outside code 10, and the detector's law is taken through it.
+     - The atest and atest_mismatch rows in code 01 with the buffer present, test_bus.toml's atest row, and the detector and tester rows.
 
 Mismatch
 --------

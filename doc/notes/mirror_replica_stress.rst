@@ -34,7 +34,7 @@ The dummies add gate capacitance on REPLICA_GATE, VB2, CASCODE_DIODE and TRACK. 
 M1's current
 ------------
 
-The stress bench (benches/stress.sp) feeds the mirror's replica and cascode-diode currents at tt into two copies of the bias path, one with the drawn sa and sb of MDR, MCR, MDC and all of M1's and M1R's fingers and one with none, and prints M1's current shift. The drawn figures are from the CI run of commit 96df0f9 (extracted cells). The lone-finger figures are the same bench run on a stress netlist that gives MDR, MCR and MDC 0.29 um a side and M1's row as drawn.
+The figures below were made when the stress bench (benches/stress.sp) fed the mirror's replica and cascode-diode currents at tt into two copies of the bias path, one with the drawn sa and sb of MDR, MCR, MDC and all of M1's and M1R's fingers and one with none, and prints M1's current shift. The drawn figures are from the CI run of commit 96df0f9 (extracted cells). The lone-finger figures are the same bench run on a stress netlist that gives MDR, MCR and MDC 0.29 um a side and M1's row as drawn.
 
 .. list-table::
    :header-rows: 1
@@ -64,3 +64,5 @@ The stress bench (benches/stress.sp) feeds the mirror's replica and cascode-diod
      - +58.7 %
      - 0.887 against 0.862
      - +2.89 %
+
+The bench now feeds the mirror's currents from a copy of the drawn reference in each path, so the reference's own stress adds to M1's shift and the current follows each corner's reference (note on the stress of the reference's rows). The rows' figures at every corner come from the CI run listed in the datasheet.
