@@ -126,7 +126,7 @@ Gain step
 
 With LOW_GAIN high (and EN high) the decoder drives LOW high. The cascode's switched output group then turns off and its copy, the steering group M2S, turns on, so that only the fixed group's quarter of M1's signal current reaches Rload and the rest returns into VDDF. M1, its gate network and DRAIN1 see twenty conducting cascode fingers in either gain, so the input match does not move, and the supply current and VDDF do not change, so the shared rail sees no load step. OUT's DC level rises by the Rload drop that the step removes. Each switched gate line is driven between VB2 and VSS by an inverter supplied from VB2 and has its own MIM capacitor to VSS, which holds the gates at RF ground. At each edge the line being connected draws its charge from VB2, which droops for about 0.2 us. The start-up sense in bias_mirror does not fire on that droop.
 
-The low gain's NF is higher than the normal gain's, because Rload's noise is not stepped down with the signal, and its input P1dB is set by M1's own peak current rather than by the output swing. The step over the band, the low-gain S11, NF and P1dB, the settling after an edge, the supply current in low gain against normal gain, VB2's droop at each edge and the stability factor in low gain are listed under Key parameters. The low-gain NF at ss_hot and P1dB at tt miss their targets (9 dB and -16 dBm) by 0.75 dB and 0.13 dB, as the section Sign-off states.
+The low gain's NF is higher than the normal gain's, because Rload's noise is not stepped down with the signal, and its input P1dB is set by M1's own peak current rather than by the output swing. The step over the band, the low-gain S11, NF and P1dB, the settling after an edge, the supply current in low gain against normal gain, VB2's droop at each edge and the stability factor in low gain are listed under Key parameters. The low-gain NF at ss_hot and P1dB at tt miss their targets (9 dB and -16 dBm) by 0.75 dB and 0.07 dB, as the section Sign-off states.
 
 .. list-table:: Gain modes
    :header-rows: 1
@@ -232,7 +232,7 @@ The application circuit of the testbench harness contains the following.
 - The mixer pair's gates on OUT, two nfet_01v8 of 20 um by 0.15 um AC-coupled through 2 pF and biased at 0.6 V
 - A supply source impedance of 1 ohm and 1 nH
 - TEST1, TEST0, EN and LOW_GAIN driven at CMOS levels through 1 kohm, as from an SoC register clocked at 32 MHz
-- ATEST on a 10 Mohm voltmeter with the bus off, held at 0.9 V by a source in replica mode, and in the whole-circuit bench a tester's line of 2 pF that holds ATEST at 0 V while VDD comes up
+- ATEST on a 10 Mohm voltmeter with the bus off, held at 0.9 V by a source in replica mode, and in the whole-circuit bench a tester's line of 2 pF that holds ATEST at 0 V while VDD comes up, and in the tester bench a line of 150 pF
 
 The gate inductor is sized for the extracted core's input capacitance of about 236 fF. M1's distributed gate resistance, computed from the drawn gate and its feed at each corner's poly sheet and contact resistances (the note on M1's gate resistance), is part of the harness because the PDK's device cards leave it out and the capacitance-only extraction does not see it.
 
@@ -382,28 +382,40 @@ Sign-off
 
 The IP is signed off by ``signoff run`` on each configuration in signoff/, which .ci/run calls through ``make test``. signoff/lna.toml holds every row of the specification on the whole circuit, the model, the decoder's logic bench and its flow, and the project's own rows (start-up on the fast ramp and its peak over ramps, restart and supply dips, SENSE at rest and through LOW_GAIN edges, power-down current against the limit and the design's budget, wake-up to a ready amplifier and of M1's current, and its peak, the modes bench, the gain step and the low-gain rows, the stress of the drawn ratio devices, the noise pad, the stability bias, the whole-circuit checks, the two loops and the fitted model's own figures). signoff/startup_sf.toml runs the startup bench at sf, 85 C and 1.62 V with high resistors and capacitors, where a supply dip overshot with the earlier start-up sense and no CI corner showed it. lna_core.toml, bias_ref.toml, bias_mirror.toml, rail_filter.toml, detector.toml and test_bus.toml hold each drawn cell's DRC, LVS, extraction and one row on that cell alone, and coexist_lna.toml holds the macro's DRC, LVS, extraction, LEF and gain.
 
-.. list-table:: Sign-off on a clean clone of commit 9b64c9e
+.. list-table:: Sign-off on a clean clone of commit 982475f
    :header-rows: 1
 
    * - Configuration
      - ``signoff run``
      - Planted fault caught
    * - signoff/lna.toml
-     - OPEN, 44 of 46 spec items, the two open items on the pending list
-     - open start-up leg (startup_zero), start-up pull-up gates left on VSS (powerdown_budget, at every corner), steering switches wired to the wrong phase in the core's layout script (low_gain_step_least, at every corner), beta multiplier resistor ten times too long (model_gain_least), reserved code decoded as the detector (logic)
+     - OPEN, 45 of 47 spec items, the two open items on the pending list
+     - start-up device's drain via left out in bias_ref's layout script (startup_zero, at every corner), start-up pull-up gates drawn to VSS in bias_ref's layout script (powerdown_budget, at every corner), steering switches wired to the wrong phase in the core's layout script (low_gain_step_least, at every corner), beta multiplier resistor generated ten times too long in bias_ref's device list (model_gain_least, at every corner), reserved code decoded as the detector (logic)
    * - signoff/startup_sf.toml
      - PASS, 4 of 4 spec items
      -
    * - signoff/lna_core.toml
      - PASS
      - open via in one replica cascode finger (lvs)
+   * - signoff/bias_ref.toml
+     - PASS
+     -
    * - signoff/bias_mirror.toml
      - PASS
      -
    * - signoff/rail_filter.toml
      - PASS
      -
+   * - signoff/detector.toml
+     - PASS
+     -
+   * - signoff/test_bus.toml
+     - PASS
+     -
+   * - signoff/coexist_lna.toml
+     - PASS, with the LEF check
+     -
 
-Two rows of the project's own miss their targets after three recorded attempts, and stay on the pending list with their best figures: the low-gain NF at ss_hot (9.75 dB against 9 dB) and the low-gain input P1dB at tt (-16.12 dBm against -16 dBm). The note on the gain step in lna_core gives the attempts. The pending list also names the parts not built yet: bias_ref, the detector and the test bus drawn, the macro and its LEF, the detector read through a production tester line, the stacked rail filter and the model's wider range.
+Two rows of the project's own miss their targets after three recorded attempts, and stay on the pending list with their best figures: the low-gain NF at ss_hot (9.75 dB against 9 dB) and the low-gain input P1dB at tt (-16.07 dBm against -16 dBm). The note on the gain step in lna_core gives the attempts. The pending list also names the model's wider range, which is not built yet.
 
-Each bench is to stay under 60 s of CPU on one thread at one corner. The note on the benches' CPU times gives each bench's figure and the run that measured it. The whole-circuit bench (system) is over its budget, for the reason that the note on its CPU time gives. CI as a whole took 18 min 12 s on 8 cores.
+Each bench is to stay under 60 s of CPU on one thread at one corner. The note on the benches' CPU times gives each bench's figure and the run that measured it. The whole-circuit bench (system) is over its budget, for the reason that the note on its CPU time gives. CI as a whole took 27 min 32 s on 8 cores.

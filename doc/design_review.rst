@@ -119,7 +119,7 @@ Findings on the architecture's layout, logic and model
    * - R12
      - The model's gain error is a fitting residual, so a circuit slip moves the core and the fitted model together.
      - serious
-     - The model bench prints the fitted model's own figures, held to the specification's limits, and the model fault sits in a cell that is not drawn.
+     - The model bench prints the fitted model's own figures, held to the specification's limits, and the model fault is a slip in bias_ref's drawing, which every bench simulates from its extraction.
      - The rows model_gain_least, model_s11, model_nf and model_p1db, and the planted fault that lengthens the beta multiplier's resistor tenfold in bias_ref, which fails model_gain_least while model_gain stays within 0.01 dB.
    * - R13
      - The flow's decoder netlist has no junction areas or wire loads.
@@ -262,7 +262,7 @@ The drawn design was read again at its waveforms, operating points, drawn cells 
    * - R25
      - The model fails outside its fitted points (large signals, supply coupling above 200 MHz, RFIN's DC block, the whole supply current), and a user has no pin order, parameter file or valid default set.
      - moderate
-     - Not built yet. The model's wider range, its parameter files and its wrapper come with the gain step.
+     - Not built yet. The model's wider range, its parameter files and its wrapper are on the pending list.
      - Not covered yet.
    * - R26
      - The switched cascode gates of a gain step would follow DRAIN1 behind their switches and lose most of the step.
