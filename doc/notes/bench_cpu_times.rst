@@ -53,3 +53,5 @@ Each bench must stay under 60 s of CPU at one corner on one thread. The times be
      - 101,400
 
 Under this load the system bench is far over its budget (note on the whole-circuit bench's CPU time), and model, detector, gain_settling, wake, lowgain_compression and compression are over it by up to half. Their cost lies in the devices evaluated at each time point, which include the core's 35 cascode fingers, its two switches and line capacitors, and the routed decoder's extracted kit cells. CI runs the corners and benches in parallel, and its run time is given in the datasheet's section Sign-off.
+
+The tester bench, added with the test bus's buffer, took 37 to 40 s of CPU at each corner (``signoff sim signoff/lna.toml tester --corner C`` on commit 0940982 of the test bus's branch, the test bus extracted, one other simulation beside it), about 10,000 time points. The detector bench took 62 s at tt on the same run, now that it reads its shift through the buffer.
