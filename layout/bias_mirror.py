@@ -1,6 +1,5 @@
 import klayout.db as db
 
-import geometry
 
 # capacitor rows
 # The devices sit under the lower row. Every top plate reaches the channel between the rows,
@@ -66,8 +65,6 @@ SPINE = (81.07, 81.64)
 
 # sense resistor, three units under the upper capacitor row
 RT_Y = (29.0, 31.2, 33.4)
-
-PIN_PURPOSE = 16
 
 
 def draw(drawing):
@@ -150,15 +147,15 @@ def mirror_row(drawing, anchors):
         if kind == "s":
             source, drain = drain, source
             drawing.rect("met1", drain.left, SENSE_LINE[0], drain.right, drain.bottom)
-            via(drawing, "met1", "met2", drain.center().x, SENSE_LINE[0] + 0.03, SENSE_LINE[1] - 0.04)
+            drawing.column("met1", "met2", drain.center().x, SENSE_LINE[0] + 0.03, SENSE_LINE[1] - 0.04)
             anchors["sense_drain"] = drain
         elif kind == "t":
             y = drain.center().y
-            via(drawing, "met1", "met2", drain.center().x, y - 0.165, y + 0.165)
+            drawing.column("met1", "met2", drain.center().x, y - 0.165, y + 0.165)
             anchors["track_drain"] = (drain.center().x, y)
         else:
             track = {"r": REPLICA_TRACK, "c": CASCODE_TRACK, "d": VBD_TRACK}[kind]
-            via(drawing, "met1", "met2", drain.center().x, track[0], track[1])
+            drawing.column("met1", "met2", drain.center().x, track[0], track[1])
         drawing.rect("met1", source.left, NTAP[0], source.right, source.bottom)
 
     # PB bar over the gate contacts
@@ -202,7 +199,7 @@ def replica(drawing, anchors):
     # VB2 line from the riser at the left edge to MBOOST's drain
     x = boost_drain.center().x
     drawing.rect("met1", boost_drain.left, VB2_LINE[0], boost_drain.right, boost_drain.bottom)
-    via(drawing, "met1", "met2", x, *VB2_LINE)
+    drawing.column("met1", "met2", x, *VB2_LINE)
     drawing.rect("met2", VB2_RISER[0], VB2_LINE[0], x + 0.165, VB2_LINE[1])
 
     # MBOOST source to VDD on met2, so that PB can pass on met1
@@ -264,9 +261,9 @@ def clamps(drawing, anchors):
     # drains up to their lines
     for drain, line in ((sense_clamp, SENSE_LINE), (vb2, VB2_LINE)):
         drawing.rect("met1", drain.left, drain.top, drain.right, line[1] - 0.04)
-        via(drawing, "met1", "met2", drain.center().x, line[1] - 0.37, line[1] - 0.04)
+        drawing.column("met1", "met2", drain.center().x, line[1] - 0.37, line[1] - 0.04)
     drawing.rect("met1", replica.left, replica.top, replica.right, REPLICA_TRACK[1])
-    via(drawing, "met1", "met2", replica.center().x, REPLICA_TRACK[0], REPLICA_TRACK[1])
+    drawing.column("met1", "met2", replica.center().x, REPLICA_TRACK[0], REPLICA_TRACK[1])
     anchors["sense_left"] = sense_clamp.center().x - 0.165
     anchors["replica_clamp"] = replica.center().x - 0.165
 
@@ -344,7 +341,7 @@ def nmos_block(drawing, anchors):
     # MDC: gate and drain on CASCODE_DIODE, source down to RC
     side_rail(drawing, mdc, "right")
     x = MDC_X + 1.6
-    via(drawing, "met1", "met2", x, CASCODE_TRACK[0], CASCODE_TRACK[1])
+    drawing.column("met1", "met2", x, CASCODE_TRACK[0], CASCODE_TRACK[1])
     drawing.rect("met1", x - 0.165, CASCODE_TRACK[0], x + 0.165, mdc["bottom"].top)
     drawing.rect("met2", anchors["cascode_left"], CASCODE_TRACK[0], x + 0.165, CASCODE_TRACK[1])
     riser = (MDC_X - 0.4, MDC_X + 0.4)
@@ -371,7 +368,7 @@ def nmos_block(drawing, anchors):
     bridge = (mtr["right"].right, BLOCK_Y - 0.8, msense["left"].left, BLOCK_Y + 0.8)
     drawing.rect("met1", *bridge)
     x = (bridge[0] + bridge[2]) / 2
-    via(drawing, "met1", "met2", x, BLOCK_Y - 0.165, BLOCK_Y + 0.165)
+    drawing.column("met1", "met2", x, BLOCK_Y - 0.165, BLOCK_Y + 0.165)
     drawing.rect("met2", x - 0.165, BLOCK_Y - 0.165, x + 0.165, RT_Y[0] + 0.165)
     drawing.label("met2", "SENSE_SOURCE", x, 23.8)
     anchors["sense_source_x"] = x
@@ -382,10 +379,10 @@ def nmos_block(drawing, anchors):
     drawing.rect("met1", plate.left, pad_y[0], bypass_gate.right, pad_y[1])
     x = plate.center().x
     drawing.rect("met2", anchors["sense_left"], SENSE_LINE[0], x + 0.165, SENSE_LINE[1])
-    via(drawing, "met1", "met2", x, SENSE_LINE[0], SENSE_LINE[1])
+    drawing.column("met1", "met2", x, SENSE_LINE[0], SENSE_LINE[1])
     link = (REPLICA_TRACK[1] + 0.25, REPLICA_TRACK[1] + 0.58)
     drawing.rect("met1", x - 0.165, SENSE_LINE[0], x + 0.165, link[1])
-    via(drawing, "met1", "met2", x, *link)
+    drawing.column("met1", "met2", x, *link)
     drawing.rect("met2", x - 0.165, link[0], x + 0.165, plate.bottom + 0.5)
     drawing.cuts("met1", "met2", x - 0.165, plate.bottom + 0.05, x + 0.165, plate.bottom + 0.5)
 
@@ -501,7 +498,7 @@ def detector_bias(drawing, anchors):
     """MDD on the VBD track."""
     diode = drawing.place("detector_diode", 77.5, 10.5)
     source, drain, gate = mos_terminals(drawing, diode)
-    via(drawing, "met1", "met2", drain.center().x, VBD_TRACK[0], VBD_TRACK[1])
+    drawing.column("met1", "met2", drain.center().x, VBD_TRACK[0], VBD_TRACK[1])
     drawing.rect("met1", drain.left, drain.top, drain.right, gate.top)
     drawing.rect("met1", gate.left, gate.bottom, drain.right, gate.top)
     riser = VBD_RISER
@@ -533,7 +530,7 @@ def filters(drawing, anchors):
     drop = anchors["ntap_right"] + 0.16
     drawing.rect("met1", rfc_right.left, rfc_right.bottom, drop + 0.3, rfc_right.top)
     drawing.rect("met1", drop, rfc_right.bottom, drop + 0.3, CASCODE_TRACK[1])
-    via(drawing, "met1", "met2", drop + 0.15, CASCODE_TRACK[0], CASCODE_TRACK[1])
+    drawing.column("met1", "met2", drop + 0.15, CASCODE_TRACK[0], CASCODE_TRACK[1])
 
     # RC's VSS end
     riser = 90.0
@@ -592,36 +589,24 @@ def pins(drawing, lower, upper, anchors):
 
     # met2 drops to the bottom edge
     drawing.rect("met2", VB2_RISER[0], box.bottom, VB2_RISER[1], 2.0)
-    pin(drawing, "met2", "VB2", VB2_RISER[0], box.bottom, VB2_RISER[1], box.bottom + 1.0)
+    drawing.pin("met2", "VB2", VB2_RISER[0], box.bottom, VB2_RISER[1], box.bottom + 1.0)
     drop = anchors["pb_drop"]
     drawing.rect("met2", drop[0], box.bottom, drop[1], ON_B_LINE[1] + 1.05)
-    pin(drawing, "met2", "PB", drop[0], box.bottom, drop[1], box.bottom + 1.0)
+    drawing.pin("met2", "PB", drop[0], box.bottom, drop[1], box.bottom + 1.0)
     drawing.cuts("met1", "met2", 26.8, ON_B_LINE[0], 27.2, ON_B_LINE[1])
     drawing.rect("met2", 26.8, box.bottom, 27.2, ON_B_LINE[1])
-    pin(drawing, "met2", "ON_B", 26.8, box.bottom, 27.2, box.bottom + 1.0)
-    pin(drawing, "met2", "ON", 29.0, box.bottom, 29.4, box.bottom + 1.0)
+    drawing.pin("met2", "ON_B", 26.8, box.bottom, 27.2, box.bottom + 1.0)
+    drawing.pin("met2", "ON", 29.0, box.bottom, 29.4, box.bottom + 1.0)
     drawing.cuts("met1", "met2", 39.5, NTAP[0], 40.5, NTAP[1])
     drawing.rect("met2", 39.5, box.bottom, 40.5, NTAP[1])
-    pin(drawing, "met2", "VDD", 39.5, box.bottom, 40.5, box.bottom + 1.0)
+    drawing.pin("met2", "VDD", 39.5, box.bottom, 40.5, box.bottom + 1.0)
 
     # met4 tabs off the decoupling plates, and the VSS sheet on met3
     plate = lower[3][2]
-    pin(drawing, "met4", "VBD", 84.0, box.bottom, 86.0, plate.bottom + 0.1)
+    drawing.pin("met4", "VBD", 84.0, box.bottom, 86.0, plate.bottom + 0.1)
     plate = upper[1][2]
-    pin(drawing, "met4", "VBG", 43.0, plate.top - 0.1, 45.0, box.top)
-    pin(drawing, "met3", "VSS", box.left, 40.0, box.left + 1.0, 41.0)
-
-
-def pin(drawing, layer, name, x1, y1, x2, y2):
-    number, _ = geometry.LAYERS[layer]
-    drawing.rect(layer, x1, y1, x2, y2)
-    drawing.top.shapes(drawing.layout.layer(number, PIN_PURPOSE)).insert(db.DBox(x1, y1, x2, y2))
-    drawing.label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-def via(drawing, lower, upper, x, y1, y2):
-    """A via column 0.33 um wide centred on x."""
-    drawing.cuts(lower, upper, x - 0.165, y1, x + 0.165, y2)
+    drawing.pin("met4", "VBG", 43.0, plate.top - 0.1, 45.0, box.top)
+    drawing.pin("met3", "VSS", box.left, 40.0, box.left + 1.0, 41.0)
 
 
 def mos_terminals(drawing, instance):

@@ -1,6 +1,5 @@
 import klayout.db as db
 
-import geometry
 
 # beta multiplier's nmos row: MA in the centre, MB1 to MB4 about it, each finger between two
 # dummies and two more dummies at each end, so that every device has the same neighbours
@@ -64,8 +63,6 @@ NWELL = (2.0, 13.0, 23.8, 26.6)
 CAP_LEFT, CAP_BOTTOM = 0.0, 0.0
 PB_ISLAND = (-2.8, -1.8)
 
-PIN_PURPOSE = 16
-
 
 def draw(drawing):
     anchors = {}
@@ -111,11 +108,11 @@ def pair_row(drawing, anchors):
         if net == "VSS":
             drawing.rect("met1", strip.left, PTAP[1] - 0.1, strip.right, strip.bottom)
         elif net == "PB":
-            via(drawing, "met1", "met2", x, *PB_TRACK)
+            drawing.column("met1", "met2", x, *PB_TRACK)
         elif net == "REF_SOURCE":
-            via(drawing, "met1", "met2", x, *REF_TRACK)
+            drawing.column("met1", "met2", x, *REF_TRACK)
         else:
-            via(drawing, "met1", "met2", x, 4.55, 4.88)
+            drawing.column("met1", "met2", x, 4.55, 4.88)
             drawing.rect("met2", x - 0.165, 4.55, x + 0.165, NGATE_BAR[1])
     ref = [strip.center().x for strip, net in zip(strips, PAIR_STRIPS) if net == "REF_SOURCE"]
     drawing.rect("met2", REF_RISER, REF_TRACK[0], ref[-1] + 0.165, REF_TRACK[1])
@@ -127,7 +124,7 @@ def pair_row(drawing, anchors):
     device_pads = [pad for kind, pad in zip(PAIR_ORDER, pads) if kind != "D"]
     for pad in device_pads:
         drawing.rect("met1", pad.left, pad.bottom, pad.right, NGATE_BAR[1])
-        via(drawing, "met1", "met2", pad.center().x, *NGATE_BAR)
+        drawing.column("met1", "met2", pad.center().x, *NGATE_BAR)
     drawing.rect("met2", device_pads[0].left, NGATE_BAR[0], SENSE_X + 0.2, NGATE_BAR[1])
     for kind, pad in zip(PAIR_ORDER, pads):
         if kind == "D":
@@ -152,11 +149,11 @@ def switches(drawing, anchors):
 
     def down(strip, track):
         drawing.rect("met1", strip.left, track[0], strip.right, strip.bottom)
-        via(drawing, "met1", "met2", strip.center().x, *track)
+        drawing.column("met1", "met2", strip.center().x, *track)
 
     def up(pad, x, track):
         drawing.rect("met1", x - 0.165, pad.bottom, x + 0.165, track[1])
-        via(drawing, "met1", "met2", x, *track)
+        drawing.column("met1", "met2", x, *track)
 
     left, right, pad, x = devices["off_ngate"]
     down(left, VSS_FIELD)
@@ -178,7 +175,7 @@ def switches(drawing, anchors):
 
     # field tracks
     drawing.rect("met2", VSS_BAR[0], VSS_FIELD[0], ON_B_COLUMN + 0.33, VSS_FIELD[1])
-    via(drawing, "met1", "met2", sum(VSS_BAR) / 2, *VSS_FIELD)
+    drawing.column("met1", "met2", sum(VSS_BAR) / 2, *VSS_FIELD)
     drawing.rect("met2", NGATE_COLUMN, NGATE_FIELD[0], devices["off_ngate"][1].right + 0.05, NGATE_FIELD[1])
     drawing.rect("met2", devices["sense"][1].left - 0.05, KICK_FIELD[0], KICK_COLUMN + 0.33, KICK_FIELD[1])
     drawing.rect("met2", devices["kick"][0].left - 0.05, KICK_SOURCE_FIELD[0], KICK_SOURCE_COLUMN + 0.33, KICK_SOURCE_FIELD[1])
@@ -273,9 +270,9 @@ def mirror_row(drawing, anchors):
         if net == "VDD":
             drawing.rect("met1", strip.left, NTAP[1] - 0.1, strip.right, strip.bottom)
         elif net == "NGATE":
-            via(drawing, "met1", "met2", x, *MIRROR_NGATE_TRACK)
+            drawing.column("met1", "met2", x, *MIRROR_NGATE_TRACK)
         else:
-            via(drawing, "met1", "met2", x, 24.2, 24.53)
+            drawing.column("met1", "met2", x, 24.2, 24.53)
             drawing.rect("met2", x - 0.165, 24.2, x + 0.165, PB_BAR[1])
     ngate = [strip.center().x for strip, net in zip(strips, MIRROR_STRIPS) if net == "NGATE"]
     drawing.rect("met2", ngate[0] - 0.165, MIRROR_NGATE_TRACK[0], NGATE_COLUMN + 0.33, MIRROR_NGATE_TRACK[1])
@@ -286,7 +283,7 @@ def mirror_row(drawing, anchors):
             drawing.rect("met1", pad.left, pad.bottom, pad.right, VDD_RAIL[1])
         else:
             drawing.rect("met1", pad.left, pad.bottom, pad.right, PB_BAR[1])
-            via(drawing, "met1", "met2", pad.center().x, *PB_BAR)
+            drawing.column("met1", "met2", pad.center().x, *PB_BAR)
     for group_strips, group_pads in ((strips[:3], pads[:3]), (strips[-3:], pads[-3:])):
         for strip in group_strips:
             drawing.rect("met1", strip.left, strip.top, strip.right, pads[0].bottom)
@@ -341,7 +338,7 @@ def pullups(drawing, anchors):
     drawing.cuts("met1", "met2", left.center().x - 0.165, PB_BAR[0], left.center().x + 0.165, PB_BAR[1])
     drawing.rect("met1", right.left, right.top, right.right, VDD_RAIL[1])
     drawing.rect("met1", OFF_PB_X - 0.165, ON_TRACK[0], OFF_PB_X + 0.165, pad.top)
-    via(drawing, "met1", "met2", OFF_PB_X, *ON_TRACK)
+    drawing.column("met1", "met2", OFF_PB_X, *ON_TRACK)
 
 
 def capacitor(drawing, anchors):
@@ -366,24 +363,14 @@ def capacitor(drawing, anchors):
 def pins(drawing, anchors):
     """VDD and VSS on the bottom edge, ON and ON_B on the right edge, PB on the top edge."""
     box = drawing.top.dbbox()
-    pin(drawing, "met3", "VDD", 6.0, box.bottom, 8.0, box.bottom + 1.0)
+    drawing.pin("met3", "VDD", 6.0, box.bottom, 8.0, box.bottom + 1.0)
     drawing.rect("met2", 17.0, box.bottom, 18.0, VSS_FIELD[1])
-    pin(drawing, "met2", "VSS", 17.0, box.bottom, 18.0, box.bottom + 1.0)
+    drawing.pin("met2", "VSS", 17.0, box.bottom, 18.0, box.bottom + 1.0)
     drawing.rect("met2", ON_B_COLUMN, ON_B_TRACK[0], box.right, ON_B_TRACK[1])
-    pin(drawing, "met2", "ON_B", box.right - 1.0, ON_B_TRACK[0], box.right, ON_B_TRACK[1])
+    drawing.pin("met2", "ON_B", box.right - 1.0, ON_B_TRACK[0], box.right, ON_B_TRACK[1])
     drawing.rect("met2", OFF_PB_X - 0.165, ON_TRACK[0], box.right, ON_TRACK[1])
-    pin(drawing, "met2", "ON", box.right - 1.0, ON_TRACK[0], box.right, ON_TRACK[1])
+    drawing.pin("met2", "ON", box.right - 1.0, ON_TRACK[0], box.right, ON_TRACK[1])
     top = anchors["cap_top"]
-    pin(drawing, "met4", "PB", 10.0, top.top - 0.5, 12.0, box.top)
+    drawing.pin("met4", "PB", 10.0, top.top - 0.5, 12.0, box.top)
 
 
-def pin(drawing, layer, name, x1, y1, x2, y2):
-    number, _ = geometry.LAYERS[layer]
-    drawing.rect(layer, x1, y1, x2, y2)
-    drawing.top.shapes(drawing.layout.layer(number, PIN_PURPOSE)).insert(db.DBox(x1, y1, x2, y2))
-    drawing.label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-def via(drawing, lower, upper, x, y1, y2):
-    """A via column 0.33 um wide centred on x."""
-    drawing.cuts(lower, upper, x - 0.165, y1, x + 0.165, y2)

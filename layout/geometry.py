@@ -123,6 +123,10 @@ class Drawing:
         self.rect(lower, box.left, box.bottom, box.right, box.top)
         self.rect(upper, box.left, box.bottom, box.right, box.top)
 
+    def column(self, lower, upper, x, y1, y2, width=0.33):
+        """Cuts from lower to upper in a column of the given width centred on x."""
+        self.stack(lower, upper, x - width / 2, y1, x + width / 2, y2)
+
     def stack(self, lower, upper, x1, y1, x2, y2):
         """Cuts through every layer from lower to upper over one rectangle."""
         levels = STACK[STACK.index(lower):STACK.index(upper) + 1]

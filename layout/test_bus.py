@@ -68,9 +68,6 @@ def place(drawing, name, x, bottom):
     return instance, strips, pads
 
 
-def via(drawing, x, y1, y2, upper="met2"):
-    """Cuts from met1 up to upper in a column 0.33 um wide centred on x."""
-    drawing.stack("met1", upper, x - 0.165, y1, x + 0.165, y2)
 
 
 def bar(drawing, pads, y1, y2, left=None, right=None):
@@ -94,15 +91,15 @@ def nmos_row(drawing, anchors):
 
     # REP on the outer strips of the pair, ATEST on the inner ones and the clamp's left
     for strip in (rep_a[0], rep_b[1]):
-        via(drawing, strip.center().x, *NMOS_REP)
+        drawing.column("met1", "met2", strip.center().x, *NMOS_REP)
     for strip in (rep_a[1], rep_b[0], clamp[0]):
-        via(drawing, strip.center().x, *NMOS_ATEST)
+        drawing.column("met1", "met2", strip.center().x, *NMOS_ATEST)
     drawing.rect("met2", REP_COLUMN[0], NMOS_REP[0], rep_b[1].center().x + 0.165, NMOS_REP[1])
     drawing.rect("met2", ATEST_COLUMN[0], NMOS_ATEST[0], clamp[0].center().x + 0.165, NMOS_ATEST[1])
 
     # the cut's drains on the outer strips, joined under the follower's drain column
     for strip in (cut_a[0], cut_b[1]):
-        via(drawing, strip.center().x, *NMOS_DRAIN)
+        drawing.column("met1", "met2", strip.center().x, *NMOS_DRAIN)
     drawing.rect("met2", cut_a[0].center().x - 0.165, NMOS_DRAIN[0], cut_b[1].center().x + 0.165, NMOS_DRAIN[1])
     anchors["drain_x"] = (cut_a[1].center().x + cut_b[0].center().x) / 2
 
@@ -138,9 +135,9 @@ def follower(drawing, anchors):
         if index % 2 == 0:
             drawing.rect("met1", strip.left, FOLLOWER_TAP[1] - 0.1, strip.right, strip.bottom)
         else:
-            via(drawing, strip.center().x, *FOLLOWER_DRAIN)
+            drawing.column("met1", "met2", strip.center().x, *FOLLOWER_DRAIN)
     for strip in strips[0::2]:
-        via(drawing, strip.center().x, *FOLLOWER_SOURCE)
+        drawing.column("met1", "met2", strip.center().x, *FOLLOWER_SOURCE)
     sources = strips[0::2]
     drawing.rect("met2", sources[0].center().x - 0.165, FOLLOWER_SOURCE[0], sources[-1].center().x + 0.165,
                  FOLLOWER_SOURCE[1])
@@ -179,7 +176,7 @@ def pmos_row(drawing, anchors):
 
     # replica: REP outer, ATEST inner
     for index, strip in enumerate(rep):
-        via(drawing, strip.center().x, *(PMOS_REP if index % 2 == 0 else PMOS_ATEST))
+        drawing.column("met1", "met2", strip.center().x, *(PMOS_REP if index % 2 == 0 else PMOS_ATEST))
     drawing.rect("met2", REP_COLUMN[0], PMOS_REP[0], rep[-1].center().x + 0.165, PMOS_REP[1])
 
     # pull-up: VDD outer, ATEST inner
@@ -187,7 +184,7 @@ def pmos_row(drawing, anchors):
         if index % 2 == 0:
             drawing.rect("met1", strip.left, VDD_TAP[1] - 0.1, strip.right, strip.bottom)
         else:
-            via(drawing, strip.center().x, *PMOS_ATEST)
+            drawing.column("met1", "met2", strip.center().x, *PMOS_ATEST)
     drawing.rect("met2", ATEST_COLUMN[0], PMOS_ATEST[0], pull_strips[-2].center().x + 0.165, PMOS_ATEST[1])
 
     # the pull-up's current straight down to the follower's sources
@@ -200,13 +197,13 @@ def pmos_row(drawing, anchors):
     for strips in (diode, off):
         drawing.rect("met1", strips[0].left, VDD_TAP[1] - 0.1, strips[0].right, strips[0].bottom)
     drain = diode[1].center().x
-    via(drawing, drain, diode[1].top - 0.5, diode[1].top)
+    drawing.column("met1", "met2", drain, diode[1].top - 0.5, diode[1].top)
     drawing.rect("met2", drain - 0.165, diode[1].top - 0.5, drain + 0.165, gate_high)
-    via(drawing, drain, gate_low, gate_high)
+    drawing.column("met1", "met2", drain, gate_low, gate_high)
     drain = off[1].center().x
-    via(drawing, drain, off[1].bottom + 0.05, off[1].top - 0.05)
+    drawing.column("met1", "met2", drain, off[1].bottom + 0.05, off[1].top - 0.05)
     drawing.rect("met2", drain - 0.165, off[1].bottom + 0.05, drain + 0.165, gate_high)
-    via(drawing, drain, gate_low, gate_high)
+    drawing.column("met1", "met2", drain, gate_low, gate_high)
     gate = bar(drawing, pull_pads + diode_pads, gate_low, gate_high, right=drain + 0.165)
     anchors["pull_gate"] = gate
 
@@ -245,7 +242,7 @@ def replica_hold(drawing, anchors):
     # gate pad across to the EN_REP_B column
     x = anchors["en_rep_b"].center().x
     drawing.rect("met1", x - 0.25, pad.top - 0.36, pad.right, pad.top)
-    via(drawing, x, pad.top - 0.36, pad.top)
+    drawing.column("met1", "met2", x, pad.top - 0.36, pad.top)
 
     # source to the REP column, which reaches up from the PMOS row
     drawing.rect("met1", REP_COLUMN[0], HOLD_LINK[0], source.right, HOLD_LINK[1])
@@ -304,7 +301,7 @@ def pins(drawing, anchors):
     drawing.pin("met2", "REP", 0, NMOS_REP[0], REP_COLUMN[0], NMOS_REP[1])
     drawing.pin("met2", "ATEST", 0, FOLLOWER_TAP[0], ATEST_COLUMN[0], FOLLOWER_TAP[1])
     det = anchors["det"]
-    via(drawing, det.left + 0.2, det.bottom, det.top)
+    drawing.column("met1", "met2", det.left + 0.2, det.bottom, det.top)
     drawing.rect("met2", 0, det.bottom, det.left + 0.365, det.top)
     drawing.pin("met2", "DET", 0, det.bottom, 1.0, det.top)
 
@@ -312,7 +309,7 @@ def pins(drawing, anchors):
     for name, key in (("EN_REP", "en_rep"), ("EN_CLAMP", "en_clamp"), ("EN_DET", "en_det_low")):
         gate = anchors[key]
         x = gate.center().x
-        via(drawing, x, gate.bottom, gate.top)
+        drawing.column("met1", "met2", x, gate.bottom, gate.top)
         drawing.rect("met2", x - 0.165, 0, x + 0.165, gate.top)
         drawing.pin("met2", name, x - 0.165, 0, x + 0.165, 0.6)
     drawing.cuts("met1", "met2", VSS_SPINE[0], INSET, VSS_SPINE[1], 1.5)
@@ -321,7 +318,7 @@ def pins(drawing, anchors):
     # upper edge: EN_REP_B off the replica's bar
     gate = anchors["en_rep_b"]
     x = gate.center().x
-    via(drawing, x, gate.bottom, gate.top)
+    drawing.column("met1", "met2", x, gate.bottom, gate.top)
     drawing.rect("met2", x - 0.165, gate.bottom, x + 0.165, top)
     drawing.pin("met2", "EN_REP_B", x - 0.165, top - 0.6, x + 0.165, top)
 
