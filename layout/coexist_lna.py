@@ -43,9 +43,9 @@ DECODER_TRACKS = {"ON": 229.0, "ON_B": 230.0, "LOW": 231.0, "LOW_B": 232.0, "EN_
 
 # other vertical tracks
 VERTICAL = {"ATEST": 177.0, "DET": 172.0, "ON": 171.5, "ON_B": 172.5, "VBD": 174.0, "DETECTOR_VSS": 176.0,
-            "DECODER_VDD": 179.5, "DECODER_VSS": 181.5, "BUS_VDD": 213.0, "BUS_VSS": 215.0, "MIRROR_VDD": 169.7}
+            "DECODER_VDD": 179.5, "DECODER_VSS": 181.5, "BUS_VDD": 213.0, "BUS_VSS": 215.0}
 
-# horizontal tracks (met3)
+# horizontal tracks (met3); VBG and EN_CLAMP share a height at opposite ends of the lower edge
 BOTTOM_TRACKS = {"LOW": 2.0, "LOW_B": 3.0, "EN_REP": 4.0, "VBG": 5.0, "EN_CLAMP": 5.0, "EN_DET": 6.0, "BUS_VSS": 7.75}
 TRUNKS = {"VDD": 79.5, "VSS": 84.0}
 LOWER_TRACKS = {"DET": 52.63, "EN_REP_B": 57.5}
