@@ -31,3 +31,9 @@ Code 01 after the follower's kick
 ---------------------------------
 
 The follower's gate, about 2.5 pF of channel while ATEST is held at 0.9 V, couples DET to ATEST. When the hold closes, DET is pushed up and relaxes through the hold resistor, and the gate capacitance passes that relaxation to the tester as current. The system bench on commit 32e6028 (tt, test bus extracted) reads 87.35 uA after 0.1 us of hold against 84.48 uA at DC (testbus bench), 3.4 % high. The tester bench reads 84.56 uA after 0.57 us of hold at tt, so the replica's current is to be read at least 0.5 us after the hold closes.
+
+Largest tester line
+-------------------
+
+The tester bench was run with its line parameter swept, one corner at a time, on commit 0940982 of the test bus's branch with the test bus extracted, before the REP hold was added. With the bench's waits the gain estimate read -0.89, -0.95 and -1.03 dB at 220, 230 and 240 pF at ss_hot, the worst corner, and -0.77, -0.98 and -1.33 dB at 200, 240 and 300 pF at ss_cold. The estimate therefore holds within 1 dB up to about 230 pF, and a longer line needs longer waits.
+

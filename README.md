@@ -4,7 +4,7 @@ coexist-lna is the 2.4 GHz IEEE 802.15.4 receive LNA of a low-power radio SoC on
 
 The SoC duty-cycles its receiver, so the IP has a power-down input. With EN low the reference, the mirror, the core and the detector carry no current, the test bus is off and ATEST is held at VSS. When EN rises the reference restarts through its start-up leg and the bias comes up without overshoot, also after a supply dip. Strong Wi-Fi and Bluetooth signals share the band, so a LOW_GAIN input steps the gain down by about 12 dB: the cascode steers three quarters of M1's signal current into the filtered rail, which leaves the input match and the supply current where they were.
 
-Every analog block is a SPICE subcircuit on the sky130A PDK, drawn by a klayout.db script from Magic's own device generators. Each cell is clean in KLayout and Magic DRC, matches its schematic in netgen LVS, and is simulated from its capacitance-only extraction in every bench. The decoder of EN, LOW_GAIN and TEST is SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and every bench simulates its routed netlist of sky130_fd_sc_hd cells. The top level is a macro of 239 um by 202 um that places the drawn cells and the routed decoder, wires them with drawn straps and brings every port to its edge, with a LEF for the SoC's flow.
+Every analog block is a SPICE subcircuit on the sky130A PDK, drawn by a klayout.db script from Magic's own device generators. Each cell is clean in KLayout and Magic DRC, matches its schematic in netgen LVS, and is simulated from its capacitance-only extraction in every bench. The decoder of EN, LOW_GAIN and TEST is SystemVerilog, placed and routed by the kit's stock OpenROAD flow, and every bench simulates its routed netlist of sky130_fd_sc_hd cells. The top level is a macro that places the drawn cells and the routed decoder, wires them with drawn straps and brings every port to its edge, with a LEF for the SoC's flow.
 
 ```
                    off core                 coexist_lna
