@@ -162,7 +162,7 @@ When EN rises the clamps release and the start-up leg restarts the reference. Wh
 Test bus use
 ============
 
-In code 01 the replica M1R, with its cascode M2R, carries a tenth of M1's drain current out through ATEST, which the tester holds at 0.9 V. In code 10 a PMOS follower drives ATEST from DET, about 0.7 V above it, and the tester reads ATEST with a voltmeter. The follower's drain is cut and its pull-up is off outside code 10, so in code 01 it draws nothing from the tester's hold. While no code reads the replica, an NMOS holds REP up from VDD, so that the replica carries its current in every code and switching it onto the bus does not move the charge of its channels into VBG and VB2 (note on the replica's hold on the test bus). The replica's current, about a tenth of M1's, is therefore drawn from VDD in every code with EN high. In codes 00 and 11 and in power-down ATEST is clamped to VSS. The buffer draws 0.3 to 0.7 mA in code 10.
+In code 01 the replica M1R, with its cascode M2R, carries a tenth of M1's drain current out through ATEST, which the tester holds at 0.9 V. In code 10 a PMOS follower drives ATEST from DET, about 0.7 V above it, and the tester reads ATEST with a voltmeter. The follower's drain is cut and its pull-up is off outside code 10, so in code 01 it draws nothing from the tester's hold. While no code reads the replica, an NMOS holds REP up from VDD, so that the replica carries its current in every code and switching it onto the bus does not move the charge of its channels into VBG and VB2 (note on the replica's hold on the test bus). The replica's current, about a tenth of M1's, is therefore drawn from VDD in every code with EN high. In codes 00 and 11 and in power-down ATEST is clamped to VSS. At the four corners of the datasheet the buffer draws 0.3 to 0.7 mA in code 10. At fast process, 1.98 V and 85 C it draws more than 0.7 mA.
 
 ATEST must be held at 0 V by the tester while VDD is down. The replica's transmission gate has a PMOS whose gate is low while VDD is still low, so a tester that drives ATEST during the ramp would push current into the chip.
 

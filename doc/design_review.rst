@@ -389,6 +389,11 @@ The design with power-down was read again at its supply dips, EN glitches and wa
      - serious
      - The follower's drain is cut by an NMOS that conducts in code 10 only, its well is tied to its source, its pull-up is a mirror of its own that is off outside code 10, and the detector's law is taken through it.
      - The atest and atest_mismatch rows in code 01 with the buffer present, test_bus.toml's atest row, and the detector and tester rows.
+   * - R48
+     - The datasheet gave the buffer's code-10 current without conditions; at fast process, 1.98 V and 85 C it is higher.
+     - minor
+     - The datasheet and the buffer note limit that figure to the four corners.
+     - No row binds this current.
 
 Mismatch
 --------

@@ -20,7 +20,7 @@ The switch's subthreshold leakage reached ATEST in code 01 and added to the repl
 Follower too slow for the tester's CPU budget
 ---------------------------------------------
 
-The tester bench first read ATEST 0.4 us after the tone started, with ngspice's step left to the truncation error. It took 85 s of CPU at tt on the schematic, nearly all of it in the tone (31,240 time points). With a 200 um follower at 250 uA the line's time constant is 70 to 78 ns at 150 pF, so the tone could not be cut much shorter without the reading lagging DET. The follower is now 300 um wide at 280 to 660 uA, a time constant of 30 to 50 ns, the tone lasts 0.2 us and trtol is 20, so the run takes about 10,000 time points and 40 s of CPU at each corner with one other simulation beside it.
+The tester bench first read ATEST 0.4 us after the tone started, with ngspice's step left to the truncation error. It took 85 s of CPU at tt on the schematic, nearly all of it in the tone (31,240 time points). With a 200 um follower at 250 uA the line's time constant is 70 to 78 ns at 150 pF, so the tone could not be cut much shorter without the reading lagging DET. The follower is now 300 um wide at 280 to 660 uA at the four corners, a time constant of 30 to 50 ns, the tone lasts 0.2 us and trtol is 20, so the run takes about 10,000 time points and 40 s of CPU at each corner with one other simulation beside it.
 
 Follower gain
 -------------
